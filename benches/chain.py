@@ -1,0 +1,319 @@
+"""Transient and loop benches of the whole chain: composes ngspice decks, runs them, prints figures.
+
+    python3 benches/chain.py passband     post of benches/passband.sp
+    python3 benches/chain.py startup      post of benches/startup.sp
+    python3 benches/chain.py notch        command benches, one corner each
+    python3 benches/chain.py blocker
+    python3 benches/chain.py confirm
+    python3 benches/chain.py stability
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+import loops
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL_DBM = -40.0
+LEAKAGE_DBM = -3.0
+UNTRIMMED_CODE = 16
+STABILITY_LO = 400e6
+STARTUP_LO, RAMP, STARTUP_STOP = 250e6, 1e-6, 9.5e-6
+SETTLE, STOP = 0.5e-6, 1.5e-6
+CONFIRM_WINDOW = 0.5e-6
+WAVES = ["vout", "vpins", "vopen", "ivdd"]
+WAVE_LINES = [
+    "let vout = v(rfout_p) - v(rfout_n)",
+    "let vpins = v(rfin_p) - v(rfin_n)",
+    "let vopen = v(gp5) - v(gn5)",
+    "let ivdd = i(vvdd)",
+]
+SAVES = ".save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) v(gp5) v(gn5) i(vvdd)"
+
+# inner nets read by the benches
+SWITCH = {"gate": "xdut.gb0", "drain": "xdut.xbs.xcp", "source": "xdut.xbs.p0"}
+TAIL_DEVICE = "@m.xdut.xbs.xgmp_i.xbase.xin_p.msky130_fd_pr__pfet_01v8_lvt[id]"
+RESONANCE = ("xdut.xbs.p0", "xdut.xbs.p2")
+STARTUP_NODES = ["xdut.vcm", "xdut.ptail", "xdut.nsink", "xdut.x_p", "xdut.x_n", "xdut.xbs.p0", "xdut.xbs.n0", "xdut.xbs.xcp", "rfout_p"]
+LOOPS = [
+    # name, subcircuit, net, moved elements, moved side is the load, instance path to retarget
+    ("gm_stage_p", "gm_stage", "g_p", ["xrf_p"], False, None),
+    ("gm_stage_n", "gm_stage", "g_n", ["xrf_n"], False, None),
+    ("cmfb_ip", "bandstop_gmcell", "cmo", ["xsink*"], True, ("bandstop", "xgmp_i")),
+    ("cmfb_qp", "bandstop_gmcell", "cmo", ["xsink*"], True, ("bandstop", "xgmp_q")),
+    ("cmfb_in", "bandstop_gmcell", "cmo", ["xsink*"], True, ("bandstop", "xgmn_i")),
+    ("cmfb_qn", "bandstop_gmcell", "cmo", ["xsink*"], True, ("bandstop", "xgmn_q")),
+]
+INSTANCE = {"gm_stage": "xdut.xgm", "bandstop": "xdut.xbs"}
+
+
+class BenchError(RuntimeError):
+    """A run that failed, or a figure that could not be formed."""
+
+
+def setting(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set; run this through signoff")
+    return value
+
+
+def folder():
+    return Path(setting("dir"))
+
+
+def lo_frequency(default=None):
+    return float(setting("flo", default))
+
+
+def figure(name, value):
+    if value is None or isinstance(value, float) and math.isnan(value):
+        raise BenchError(f"the figure {name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def ngspice(name, text):
+    """Run one deck in the bench's folder; fail on any error the log shows."""
+    deck, log = folder() / f"{name}.sp", folder() / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder(), stdin=subprocess.DEVNULL,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace") if log.exists() else ""
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|simulation interrupted|timestep too small|aborted|singular matrix).*$", report)
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice run {name} failed: {' / '.join(trouble[:3]) or f'exit {done.returncode}'}; see {log}")
+    return report
+
+
+def compose(name, params, body, saves=SAVES, cells=None, supply="vvdd vdd 0 {vdd}"):
+    """A deck of the chain at this corner: kit header, cells, the top level and its testbench."""
+    values = {"flo": lo_frequency(STABILITY_LO), **params}
+    cells = cells or [setting("netlist"), ROOT / "cells" / "nicnotch.spice"]
+    return "\n".join([
+        f"nicnotch {name}",
+        f".include {setting('header')}",
+        *(f".include {path}" for path in cells),
+        f".include {ROOT}/benches/drive.spice",
+        supply,
+        ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
+        saves,
+        *body,
+        ".end",
+        "",
+    ])
+
+
+def transient(name, params, extra_saves=(), extra_waves=(), stop=STOP, start=SETTLE):
+    """One chain transient, written and read back as a table of the waves that are measured."""
+    waves = WAVES + [wave for wave, _ in extra_waves]
+    body = [
+        f".tran 20p {stop:g} {start - 10e-9:g} 20p",
+        ".options method=trap",
+        ".control",
+        "run",
+        *WAVE_LINES,
+        *(f"let {wave} = {expression}" for wave, expression in extra_waves),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {name}.txt {' '.join(waves)}",
+        ".endc",
+    ]
+    saves = SAVES + "".join(f" {item}" for item in extra_saves)
+    ngspice(name, compose(name, params, body, saves))
+    return measure.read_table(folder() / f"{name}.txt")
+
+
+def tone_gain(table, freq, start=SETTLE, stop=STOP):
+    """Gain of one tone against half the open-circuit differential source phasor of that tone."""
+    output = measure.tone(table["time"], measure.column(table, "vout"), freq, start, stop)
+    source = measure.tone(table["time"], measure.column(table, "vopen"), freq, start, stop)
+    return measure.gain_db(output, abs(source) / 2)
+
+
+def small():
+    return measure.source_amplitude(SMALL_DBM)
+
+
+def leakage():
+    return measure.source_amplitude(LEAKAGE_DBM)
+
+
+# decks with a post
+
+def passband():
+    """Gain at LO + 1 MHz, worst return loss over the three passband tones, supply power."""
+    flo, vdd = lo_frequency(), float(setting("vdd"))
+    table = measure.read_table(folder() / "passband.txt")
+    tones = {"lo_plus_1": flo + 1e6, "lo_minus_2": flo - 2e6, "lo_plus_3": flo + 3e6}
+    figure("gain_db", tone_gain(table, tones["lo_plus_1"]))
+    losses = {}
+    for label, freq in tones.items():
+        pins = measure.tone(table["time"], measure.column(table, "vpins"), freq, SETTLE, STOP)
+        source = measure.tone(table["time"], measure.column(table, "vopen"), freq, SETTLE, STOP)
+        losses[label] = measure.return_loss_db(pins, source)
+        figure(f"return_loss_{label}_db", min(losses[label], 99.0))
+    figure("return_loss_db", min(measure.worst(losses)[1], 99.0))
+    figure("power_mw", measure.power_mw(table["time"], measure.column(table, "ivdd"), vdd, SETTLE, STOP))
+
+
+def startup():
+    """Settling of every self-biased node after a supply ramp, with clocks and iref present."""
+    waves = [f"n{index}" for index in range(len(STARTUP_NODES))]
+    body = [
+        f".tran 50p {STARTUP_STOP:g} 0 50p",
+        ".options method=trap",
+        ".control",
+        "run",
+        *(f"let {wave} = v({node})" for wave, node in zip(waves, STARTUP_NODES)),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata startup.txt {' '.join(waves)}",
+        ".endc",
+    ]
+    saves = ".save " + " ".join(f"v({node})" for node in STARTUP_NODES)
+    ramp = f"vvdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
+    ngspice("startup", compose("startup", {"flo": STARTUP_LO, "code": UNTRIMMED_CODE}, body, saves, supply=ramp))
+    table = measure.read_table(folder() / "startup.txt")
+    times = {}
+    for wave, node in zip(waves, STARTUP_NODES):
+        settle, moving = measure.settle_us(table["time"], measure.column(table, wave), 1 / STARTUP_LO, RAMP)
+        label = re.sub(r"\W+", "_", node).strip("_")
+        figure(f"settle_{label}_us", settle)
+        if moving:
+            print(f"note: {node} still drifts in the last microsecond, so the run length is given")
+        times[label] = settle
+    figure("settle_us", measure.worst(times, lowest=False)[1])
+
+
+# command benches
+
+def notch():
+    """Rejection at code 16 with the notch tone at the leakage's own level and a small passband tone."""
+    flo = lo_frequency()
+    table = transient("notch", {"code": UNTRIMMED_CODE, "amp1": small(), "amp2": leakage()})
+    passband_db = tone_gain(table, flo + 1e6)
+    figure("gain_untrimmed_db", passband_db)
+    figure("rejection_untrimmed_db", measure.rejection_db(passband_db, tone_gain(table, flo + 40e6)))
+    figure("code_untrimmed", UNTRIMMED_CODE)
+
+
+def blocker():
+    """Compression of a small tone at LO + 1 MHz under the leakage at LO + 40 MHz, code 16."""
+    flo = lo_frequency()
+    pass_freq, notch_freq = flo + 1e6, flo + 40e6
+    switch = [f"v({SWITCH['gate']})", f"v({SWITCH['drain']})", f"v({SWITCH['source']})"]
+    extra = [("vgate", switch[0]), ("vdrain", switch[1]), ("vsource", switch[2]), ("itail", TAIL_DEVICE)]
+    saves = [*switch, TAIL_DEVICE]
+    alone = transient("blocker_off", {"code": UNTRIMMED_CODE, "amp1": small()}, saves, extra)
+    loud = transient("blocker_on", {"code": UNTRIMMED_CODE, "amp1": small(), "amp2": leakage()}, saves, extra)
+    alone_db = tone_gain(alone, pass_freq)
+    figure("compression_untrimmed_db", measure.compression_db(alone_db, tone_gain(loud, pass_freq)))
+    figure("blocker_rejection_untrimmed_db", measure.rejection_db(alone_db, tone_gain(loud, notch_freq)))
+    inside = loud["time"] >= SETTLE
+    waves = {name: measure.column(loud, name)[inside] for name in ("vgate", "vdrain", "vsource", "itail")}
+    figure("switch_vgs_min_v", measure.conducting_vgs_min(waves["vgate"], waves["vdrain"], waves["vsource"],
+                                                          float(setting("vdd"))))
+    rest = float(numpy.mean(measure.column(alone, "itail")[alone["time"] >= SETTLE]))
+    figure("gm_tail_a", abs(rest))
+    figure("gm_peak_current_ratio", measure.peak_swing_ratio(waves["itail"], rest))
+
+
+def confirm():
+    """Output at the notch tone for the code and its two neighbours, the leakage at its own level.
+
+    Only the notch tone is read, so a 0.5 us window on the 2 MHz grid of that tone and the LO serves.
+    """
+    flo = lo_frequency()
+    stop = SETTLE + CONFIRM_WINDOW
+    levels = {}
+    for code in (UNTRIMMED_CODE - 1, UNTRIMMED_CODE, UNTRIMMED_CODE + 1):
+        table = transient(f"confirm_{code}", {"code": code, "amp2": leakage()}, stop=stop)
+        levels[code] = tone_gain(table, flo + 40e6, SETTLE, stop)
+        figure(f"output_code{code}_db", levels[code])
+    figure("loss_untrimmed_db", levels[UNTRIMMED_CODE] - measure.worst(levels)[1])
+
+
+def stability():
+    """Phase margin of every feedback loop from double injection in .ac, and the ring-down of the notch."""
+    cells = Path(setting("netlist")).read_text()
+    top = (ROOT / "cells" / "nicnotch.spice").read_text()
+    margins = {}
+    for name, subckt, net, moved, moved_is_load, retargeted in LOOPS:
+        runs = {}
+        for label, (tv, ti) in {"v": (1, 0), "i": (0, 1)}.items():
+            parts = loops.subcircuits(cells)
+            if subckt not in parts:
+                raise BenchError(f"the netlist has no subcircuit {subckt}")
+            lines, driver, load = loops.cut(parts[subckt], net, moved, moved_is_load, tv, ti)
+            path = INSTANCE[retargeted[0] if retargeted else subckt]
+            if retargeted:
+                lines[0] = lines[0].replace(subckt, f"{subckt}_probe", 1)
+                parent = loops.retarget(parts[retargeted[0]], retargeted[1], f"{subckt}_probe")
+                path = f"{path}.{retargeted[1]}"
+                netlist = cells + "\n" + "\n".join(lines) + "\n" + "\n".join(parent).replace(
+                    f".subckt {retargeted[0]} ", f".subckt {retargeted[0]}_loop ", 1)
+                top_text = top.replace(f" {retargeted[0]}\n", f" {retargeted[0]}_loop\n")
+            else:
+                netlist = cells.replace("\n".join(parts[subckt]), "\n".join(lines))
+                top_text = top
+            deck_name = f"loop_{name}_{label}"
+            (folder() / f"{deck_name}.cells").write_text(netlist + "\n" + top_text)
+            body = [
+                ".control",
+                "op",
+                "ac dec 40 1e3 20e9",
+                f"let vdrv = v({path}.{driver})",
+                f"let vload = v({path}.{load})",
+                f"let iprobe = i(v.{path}.{loops.PROBE_V})",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "option numdgt=9",
+                f"wrdata {deck_name}.txt real(vdrv) imag(vdrv) real(vload) imag(vload) real(iprobe) imag(iprobe)",
+                ".endc",
+            ]
+            ngspice(deck_name, compose(deck_name, {"code": UNTRIMMED_CODE, "held": 1}, body, saves="",
+                                       cells=[folder() / f"{deck_name}.cells"]))
+            runs[label] = numpy.loadtxt(folder() / f"{deck_name}.txt", skiprows=1, ndmin=2)
+        freq = runs["v"][:, 0]
+        v_driver = runs["v"][:, 1] + 1j * runs["v"][:, 2]
+        v_load = runs["v"][:, 3] + 1j * runs["v"][:, 4]
+        current = runs["i"][:, 5] + 1j * runs["i"][:, 6]
+        margins[name] = loops.phase_margin(freq, loops.loop_gain(v_driver, v_load, current))
+        figure(f"phase_margin_{name}_deg", margins[name])
+    figure("phase_margin_deg", measure.worst(margins)[1])
+
+    burst_end = SETTLE
+    first, second = RESONANCE
+    table = transient("ring_down", {"code": UNTRIMMED_CODE, "amp2": small(), "stop2": burst_end},
+                      [f"v({first})", f"v({second})"], [("vres", f"v({first}) - v({second})")],
+                      stop=burst_end + 1e-6, start=burst_end - 0.2e-6)
+    figure("ring_decay", measure.envelope_ratio(table["time"], measure.column(table, "vres"), 40e6, burst_end))
+
+
+COMMANDS = {"passband": passband, "startup": startup, "notch": notch, "blocker": blocker, "confirm": confirm,
+            "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: chain.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1]]()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"chain.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -6,6 +6,7 @@
     python3 benches/chain.py blocker
     python3 benches/chain.py confirm
     python3 benches/chain.py stability
+    python3 benches/chain.py trim         not built yet: fails with its reason
 """
 
 import math
@@ -25,7 +26,9 @@ SMALL_DBM = -40.0
 LEAKAGE_DBM = -3.0
 UNTRIMMED_CODE = 16
 STABILITY_LO = 400e6
-STARTUP_LO, RAMP, STARTUP_STOP = 250e6, 1e-6, 9.5e-6
+STARTUP_LO, RAMP, STARTUP_STOP = 250e6, 1e-6, 9.05e-6
+# looser than ngspice's defaults for run time; a passband run at tt moved by 0.07 dB against them
+TOLERANCES = ".options method=trap reltol=3e-3 trtol=20"
 SETTLE, STOP = 0.5e-6, 1.5e-6
 CONFIRM_WINDOW = 0.5e-6
 WAVES = ["vout", "vpins", "vopen", "ivdd"]
@@ -115,7 +118,7 @@ def transient(name, params, extra_saves=(), extra_waves=(), stop=STOP, start=SET
     waves = WAVES + [wave for wave, _ in extra_waves]
     body = [
         f".tran 20p {stop:g} {start - 10e-9:g} 20p",
-        ".options method=trap",
+        TOLERANCES,
         ".control",
         "run",
         *WAVE_LINES,
@@ -168,8 +171,8 @@ def startup():
     """Settling of every self-biased node after a supply ramp, with clocks and iref present."""
     waves = [f"n{index}" for index in range(len(STARTUP_NODES))]
     body = [
-        f".tran 50p {STARTUP_STOP:g} 0 50p",
-        ".options method=trap",
+        f".tran 50p {STARTUP_STOP:g} 0",
+        TOLERANCES,
         ".control",
         "run",
         *(f"let {wave} = v({node})" for wave, node in zip(waves, STARTUP_NODES)),
@@ -299,7 +302,12 @@ def stability():
     figure("ring_decay", measure.envelope_ratio(table["time"], measure.column(table, "vres"), 40e6, burst_end))
 
 
-COMMANDS = {"passband": passband, "startup": startup, "notch": notch, "blocker": blocker, "confirm": confirm,
+def trim():
+    """The tester procedure on the model picks the code; neither is built yet, so no code can be printed."""
+    raise BenchError("the real-number model and the tester procedure are not built yet, so no code is picked")
+
+
+COMMANDS = {"trim": trim, "passband": passband, "startup": startup, "notch": notch, "blocker": blocker, "confirm": confirm,
             "stability": stability}
 
 

@@ -30,7 +30,7 @@ blocks:
 	signoff sim benches/blocks/bandstop.toml gmbias --corner $(CORNER)
 
 sweep-notch:
-	signoff sim benches/blocks/bandstop.toml bandstop --corner $(CORNER)
+	signoff sim benches/blocks/bandstop.toml bandstop --corner $(CORNER) --at code=0,16,31
 
 clean:
 	rm -rf build spec

@@ -71,3 +71,6 @@ Run time and tolerances
 
 ngspice traps
    A parameter named ``ln`` clashes with the ``ln()`` function. ``compose`` reads a list of negative offsets as one subtraction, so each negative value is put in parentheses. ``let`` vectors are lost when the current plot changes, so values are kept in ``set`` variables or addressed as ``ac1.name``. Deck parameters are not visible in ``.control`` without ``.csparam``. ngspice repeats a time point at a breakpoint, so the waveform reader keeps the later sample.
+
+Loop probe on a latched loop
+   The double-injection probe reads the loop gain around the operating point that ngspice finds. A loop with positive feedback can settle at a rail, where its gain is below one and no crossing is found, so the stability bench alone would pass it. The planted CMFB fault (sense inverted) is therefore aimed at the passband gain, which fell from 13.1 to 8.0 dB at tt with it.

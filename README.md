@@ -33,7 +33,7 @@ All figures are from the schematic (no block is drawn yet) and come from one `si
 | worst phase margin (gm stage loops, four CMFB loops) | at least 45 deg | 94.1 deg | 90.4 deg | 96.7 deg | stability |
 | ring-down, envelope 1 us after a burst at LO + 40 MHz | at most 0.5 | 1.3e-8 | 4.1e-8 | 1.2e-9 | stability |
 | settling after a 1 us supply ramp, 250 MHz LO | at most 5 us | 1.23 us | 1.20 us | 1.33 us | startup |
-| noise figure at LO + 1 MHz, estimate from .noise of the gm stage with its source and load (stretch) | at most 8 dB | 2.2 dB | 2.4 dB | 2.3 dB | noise |
+| noise figure at LO + 1 MHz, estimate from .noise of the gm stage with its source and load, without the switch noise and folding of the 4-path sections (stretch) | at most 8 dB | 2.2 dB | 2.4 dB | 2.3 dB | noise |
 
 The rows that need the trimmed code (rejection, notch centre, trim range, model agreement, trim confirmation, compression) stay open until the model and the tester procedure exist; signoff/pending lists them with the untrimmed figures above. The bandstop block bench places the notch at LO + 40.6 MHz at code 16 and tt, with 28.8 MHz at code 0 and 52.7 MHz at code 31 (`make sweep-notch`, schematic).
 
@@ -51,7 +51,7 @@ A clean-clone CI run takes about 65 minutes on 8 cores.
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the design machines and run by CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items, signoff/pending, which CI prints. `.ci/run` installs the Python packages of requirements.txt in a venv and runs `make test`. ngspice 45 and the sky130A kit under `$PDK_ROOT` are taken from the machine.
 
-Block benches, for design work and outside CI: `make blocks` and `make sweep-notch` (the bandstop tone sweep at codes set in its deck).
+Block benches, for design work and outside CI: `make blocks` and `make sweep-notch` (the bandstop tone sweep at codes 0, 16 and 31).
 
 ## Ports
 

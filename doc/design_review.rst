@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R5
      - A DAC linear in G over 0.65 to 1.45 steps the notch 1.5 MHz a code at the low end, and a 3 MHz notch loses up to 4.8 dB for half a code.
      - medium
-     - The code switches unit groups so that G follows 30 + code (S1). At code 16 a step is 1/46 of G, about 0.85 MHz, and at code 0 1/30, about 1.3 MHz. The notch is far wider than 5 MHz at half depth.
+     - The code switches unit groups so that G follows 30 + code (S1). From the law, a step is 1/46 of G at code 16, about 0.85 MHz, and 1/30 at code 0, about 1.3 MHz (computed, not simulated); the bandstop block bench gives 0.77 MHz a code on average from code 0 to 31 at tt. The notch is far wider than 5 MHz at half depth.
      - Bandstop block bench at codes 0, 16 and 31 at tt. The sweep of all codes on transistors at each corner is not built yet.
    * - R6
      - The locked corners pair cold with capacitors high and hot with capacitors low, which hides the spread of gm/C2.

@@ -48,8 +48,8 @@ SHORT_RUN_NICE, STARTUP_NICE = 10, 0
 # CI at once (35 on 8 cores) a 1.5 us run took 19 CPU minutes against 11 on a quiet machine
 SHORT_RUN_SLOTS = 6
 SLOT_WAIT_S = 5
-# a passband run at tt moved by 0.07 dB against ngspice's default tolerances
-STARTUP_TOLERANCES = ".options method=trap reltol=3e-3 trtol=20"
+# reltol 1e-2 against 3e-3 moved the settling at tt by 0.012 us in 12 % less CPU time (design notes)
+STARTUP_TOLERANCES = ".options method=trap reltol=1e-2 trtol=20"
 SETTLE, STOP = 0.5e-6, 1.5e-6
 TRAN_STEP, TRAN_CEILING = 20e-12, 100e-12
 CONFIRM_WINDOW = 0.5e-6

@@ -115,7 +115,7 @@ CMFB phase margin of the drawn core
    With the drawn core the CMFB loops read 31.6 deg at fast_hot and 36.7 deg at tt against 45 (stability bench, extracted), from two poles near the crossing: the sense node (two 100 kohm resistors and the 24 um pair's gate) and the sink-gate line. In scratch loop decks cut from the stability bench (extracted, every corner and crossing), 50 to 150 fF across each sense resistor gave 49 to 62 deg at fast_hot but adds that capacitance between opposite switched nodes, and a pair of 8 um turned the loop's phase past -180 deg near 70 kHz with 15 dB of gain at slow_cold. Sense resistors of 50 kohm and a pair of 12 um give 53.1 deg (fast_cold) to 81.6 deg (slow_cold) with 23 to 29 dB of low-frequency loop gain.
 
 Passband gain of the drawn core
-   With the extracted core in the chain the passband gain at tt and 400 MHz is 11.31 dB against 14.31 dB with the schematic core (passband bench, 2026-12-20), under the specification's 12 dB, and the bandstop bench loses 2.23 dB at LO + 2 MHz against about 1.0 dB on the schematic. The notch is as deep as on the schematic (14.95 dB against 14.81 dB at tt). The loss was first put down to the wiring on the switched nodes (about 78 fF to vss, 67 fF to the opposite node and 24 fF to each quadrature node a node, mostly from the band's met3 tracks). Three layouts that cut that wiring left the gain where it was (Switched-node wiring of the drawn core; they are kept on the branch gain-fix and not merged, since the gain did not move); most of the loss comes from the wiring on the gm cells' source nodes (Source-node wiring of the gm cells). gain_typical stays on signoff/pending until that wiring is cut.
+   With the extracted core in the chain the passband gain at tt and 400 MHz is 11.31 dB against 14.31 dB with the schematic core (passband bench, 2026-12-20), under the specification's 12 dB, and the bandstop bench loses 2.23 dB at LO + 2 MHz against about 1.0 dB on the schematic. The notch is as deep as on the schematic (14.95 dB against 14.81 dB at tt). The loss was first put down to the wiring on the switched nodes (about 78 fF to vss, 67 fF to the opposite node and 24 fF to each quadrature node a node, mostly from the band's met3 tracks). Three layouts that cut that wiring left the gain where it was (Switched-node wiring of the drawn core); most of the loss comes from the wiring on the gm cells' source nodes (Source-node wiring of the gm cells). gain_typical stays on signoff/pending until that wiring is cut.
 
 Switched-node wiring of the drawn core
    Three layouts cut each switched node's wiring to vss and to the other switched nodes, each on top of the one before. Capacitance per switched node from the extraction (p0 to p3, the n side the same; quadrature to each of the two neighbours), fF; Y to vss for yp; bandstop bench and passband bench at tt, 400 MHz, code 16, extracted core, 2026-12-21 (the first row from 2026-12-20).
@@ -169,10 +169,57 @@ Switched-node wiring of the drawn core
         - 14.98 dB, 2.23 dB, LO + 40.5 MHz
         - 11.32 dB
 
-   Layout 1 as first drawn put the outer yp lines 1.3 um from the C_n rows and failed capm.11, capm.2b_a and cap2m.11 (LVS matched); its figures above are from that layout. The rows now keep 2 um from the outer lines, and layouts 2 and 3 pass DRC and LVS (signoff/bandstop.toml, drc and lvs). The wiring between switched nodes and to vss is not what costs the gain: in copies of the bandstop bench's deck at tt with the first core's extraction, removing every capacitor from a switched node to vss moved the loss from 2.23 to 2.20 dB, and removing every capacitor between switched nodes to 2.26 dB (plain ngspice with signoff's start-up settings, 2026-12-21). Layout 3 is the branch's last commit: its switched-node wiring other than to Y is about half the first core's, its notch is as deep and the gain is unchanged; it adds 93 fF from yp to vss. The chain was not run on it at the other corners, so the drawn core of this commit stays the first one. Its notch_depth row reads 14.98, 14.80 and 14.46 dB at tt, slow_cold and fast_hot, and the layout fault (xcp strap under the C_n array, its patch moved to the new lines) brings it to 13.25, 13.17 and 12.86 dB, so the row still fails it (signoff/bandstop.toml, drc, lvs, spec and faults, 2026-12-21).
+   Layout 1 as first drawn put the outer yp lines 1.3 um from the C_n rows and failed capm.11, capm.2b_a and cap2m.11 (LVS matched); its figures above are from that layout. The rows now keep 2 um from the outer lines, and layouts 2 and 3 pass DRC and LVS (signoff/bandstop.toml, drc and lvs). The wiring between switched nodes and to vss is not what costs the gain: in copies of the bandstop bench's deck at tt with the first core's extraction, removing every capacitor from a switched node to vss moved the loss from 2.23 to 2.20 dB, and removing every capacitor between switched nodes to 2.26 dB (plain ngspice with signoff's start-up settings, 2026-12-21). Layout 3 is kept: its switched-node wiring other than to Y is about half the first core's, its notch is as deep and the gain is unchanged; it adds 93 fF from yp to vss. Its notch_depth row reads 14.98, 14.80 and 14.46 dB at tt, slow_cold and fast_hot, and the layout fault (xcp strap under the C_n array, its patch moved to the new lines) brings it to 13.25, 13.17 and 12.86 dB, so the row still fails it (signoff/bandstop.toml, drc, lvs, spec and faults, 2026-12-21).
 
 Source-node wiring of the gm cells
-   In the same copies of the bandstop bench's deck, the first core's extraction with no wiring capacitance lost 0.85 dB at LO + 2 MHz (notch at LO + 42.9 MHz, 14.81 dB), with every capacitor on the gm units' source nodes (sp and sn of each group) removed 1.22 dB, with only their capacitance to vss kept 1.43 dB, with only that capacitance removed 1.96 dB, against 2.23 dB with all of it. The chain with that extraction and no capacitors on sp and sn gives 13.10 dB at tt and 400 MHz (passband bench, 2026-12-21). Each group's sp and sn join its units on a met2 line of the group band, as long as the row (about 465 um) and 0.5 um from the next line: the sink and tail lines, the other groups' lines and the other side's line. With the islands' wells (body on source, about 3.7 fF a unit to the substrate) and the tails' vdd stripes, the base group's sp carries 295 fF in layout 3, 89 fF of it to vss, 79 fF to sink and tail lines, 56 fF to the other groups' sp lines, 39 fF to vdd and 22 fF to sn lines; group 0's sp carries 112 fF, 96 fF of it from the lines. The schematic has only the devices' own capacitance there. Not fixed yet: the group band needs wider spacing or its source lines away from the sink, tail and vdd lines, or the units drawn so that a group's source nodes need no line along the row.
+   In the same copies of the bandstop bench's deck, the first core's extraction with no wiring capacitance lost 0.85 dB at LO + 2 MHz (notch at LO + 42.9 MHz, 14.81 dB), with every capacitor on the gm units' source nodes (sp and sn of each group) removed 1.22 dB, with only their capacitance to vss kept 1.43 dB, with only that capacitance removed 1.96 dB, against 2.23 dB with all of it. The chain with that extraction and no capacitors on sp and sn gives 13.10 dB at tt and 400 MHz (passband bench, 2026-12-21). Each group's sp and sn join its units on a met2 line of the group band, as long as the row (about 465 um) and 0.5 um from the next line: the sink and tail lines, the other groups' lines and the other side's line. With the islands' wells (body on source, about 3.7 fF a unit to the substrate) and the tails' vdd stripes, the base group's sp carries 295 fF in layout 3, 89 fF of it to vss, 79 fF to sink and tail lines, 56 fF to the other groups' sp lines, 39 fF to vdd and 22 fF to sn lines; group 0's sp carries 112 fF, 96 fF of it from the lines. The schematic has only the devices' own capacitance there. The attempts on that wiring are in Source lines of the gm groups.
+
+Source lines of the gm groups
+   Four layouts of the source-node wiring, each from layout 3 of the switched-node wiring. Capacitance from the extraction of the i cell of the p side (the other cells the same), fF: the base group's sp and sn and group 4's sp (on together at code 16, so the lines between them carry little current), group 0's sp; the switched nodes are 594 to 615 fF each in every layout, 56 to 62 fF of it to vss and 461 to 483 fF to Y, as in layout 3. Extractions of 2026-12-21.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - layout
+        - base sp: total; vss, vdd, ptail, other source lines
+        - base sn: total; other source lines
+        - group 4 sp
+        - group 0 sp
+        - bench
+      * - before: met2 lines in the group band, 0.5 um pitch, beside the sink and tail lines
+        - 295; 89, 39, 18, 48 to group 0's sp, 49 to sink4
+        - 273; 51 to group 4's sp, 48 to group 0's sn
+        - 230
+        - 112
+        - 11.32 dB (passband bench, tt, 400 MHz)
+      * - 1: no source lines, each unit's sp and sn in its own column; schematic of single units in doubled groups
+        - 167; 76, 38, 18, none
+        - 146; none
+        - 111
+        - 7
+        - see below
+      * - 2: met3 lines over the tails, 0.8 um pitch, sp lines then sn lines, group band 6 um lower
+        - 238; 92, 40, 19, 41 to group 4's sp
+        - 226; 40 to group 4's sn
+        - 201
+        - 92 (39 to its own sn)
+        - passband run stopped unfinished
+      * - 3: sp lines on met3 between the tails and the group band at 1.18 um pitch, sn lines over the tails at 1.6 um
+        - 258; 99, 39, 41 to tail lines, 29 to group 4's sp
+        - 219; 22 to group 4's sn
+        - 192
+        - 64
+        - not run
+      * - 4: as 2, each line only over its group's units, none for group 0 (one unit), 0.98 um pitch
+        - 228; 92, 40, 19, 32 to group 4's sp
+        - 215; 31 to group 4's sn
+        - 183
+        - 7
+        - 11.85 dB (passband bench, tt, 400 MHz, 2026-12-21); 7.93 dB at slow_cold, 500 MHz
+
+   Layout 1 is the reading that every unit of a group sits at the same voltages, so that the lines carry no signal current. Magic and the match of signoff extract accept it, and layout/merge.py --units folds the units' copies back into one a group (their nets renamed to the first copy's, the wiring capacitors summed, 488 devices as before). signoff refuses that netlist: it is no extraction of a schematic of single units (444 pfet_01v8 there, 52 in the netlist, parallel ones as one). Unfolded it holds 1272 devices against 488, and its passband run at tt was stopped unfinished after 1394 CPU seconds, already 16 % over the about 20 CPU minutes of a whole run of the first drawn core (Run cost with the extracted core); its whole run was not timed. It is kept on the branch source-fix-units. Layouts 2 to 4 keep the schematic's groups: the lines are needed, and met3 lines couple about 0.08 fF/um to a neighbour 0.5 um away. Layout 4 is kept: its lines put about 65 fF less than those before on the base group's sp, none of it to a sink line or an opposite source node. Layout 4 passes DRC and LVS and its notch_depth row reads 15.23, 15.07 and 14.67 dB at tt, slow_cold and fast_hot, with the notch at LO + 40.52, 37.97 and 43.88 MHz at code 16 and a loss of 1.80 dB at LO + 2 MHz at tt against 2.23 dB; the layout fault is caught (signoff/bandstop.toml, SIGNOFF PASS, 2026-12-21). In the chain it gives 11.85 dB at tt and 400 MHz against 11.42 dB with layout 3's source lines and the same step control, and 7.93 dB at slow_cold and 500 MHz against 7.61 dB (passband bench, signoff sim, 2026-12-21), and 0.76 dB of compression at fast_hot, code 16 (blocker bench). It is the drawn core from this commit on; both gain rows still miss, by 0.15 and 0.07 dB.
+
+   Two more attempts at the gain, in copies (passband bench at tt and 400 MHz, signoff sim, 2026-12-21): the gm stage's feedback resistors 4 % longer (l=9.4 um) gave 11.90 dB against 11.85, because the load at X, not R_F, sets the gm stage's gain there, and 0.82 dB of compression at fast_hot against 0.76; not kept. Layout 4's extraction with every capacitor from a gm source node (sp, sn) to vss removed, most of it the input islands' wells, which carry the body on the source, gave 12.48 dB. That is the gain that input pairs with their body on vdd would give, at the cost of tail headroom: in .op of the schematic gm cell at slow_cold (ss, 1.7 V, -40 C, code 16) the base group's tail keeps 0.26 V across it against 0.30 V, 0.48 against 0.55 V at tt. Drawing it means wells on vdd for the islands and new source contacts; it is the next attempt on the open list.
 
 Slow common mode at start-up
    The startup bench gave 8.05 us at slow_cold, the whole run, against 5 us (extracted core, 2026-12-20): vcm swung from 1.02 V to 0.03 V and the switched nodes from 0.92 V to 0.22 V in the 8 us after the ramp. vcm came from a 65 kohm divider tap that also set vsw, and R_L ties Y to it, so a common-mode step on the switched nodes reached Y through C_n, moved vcm and with it the CMFB reference vsw, which moved the switched nodes again: a loop of gain near one between about 30 and 270 kHz. vsw now has a chain of its own that nothing loads, and vcm comes from the same chain ten times in parallel (about 6 kohm), so Y and vcm settle through R_L and C_n with a time constant near 0.4 us (gmbias bench: vcm 0.45 V and vsw 0.544 V at tt, 0.128 mW). The CI run's startup deck at slow_cold, run again in plain ngspice with the same start-up file (extracted core, 2026-12-21), now settles every node within 2.05 us: vcm 0.59 us, X 0.02 us, the switched nodes 2.05 us, xc_p 1.12 us and the output 0.68 us. tt and fast_hot are judged by the CI run.
@@ -295,6 +342,8 @@ Run cost with the extracted core
         - 3
         - 3 s
 
+   Startup tolerances, 2026-12-21: the startup deck of the clean-clone CI run of 1222a9e at tt, run in plain ngspice with signoff's start-up file, three copies side by side on a machine with three to five other runs: reltol 3e-3 (as in CI) 2717 CPU seconds, 168201 time points, worst node 0.864 us; a 1 ns ceiling in place of 200 ps 2737 s, the same figures (the ceiling does not bind: the clock edges set the steps); reltol 1e-2 2381 s, 142986 points, worst node 0.876 us (xc_p; vcm 0.568 against 0.560 us). The startup run now uses reltol 1e-2: 12 % less CPU time for 0.012 us, a tenth of the row's margin being 0.41 us.
+
    The levers kept: KLU for every chain transient (23 % less CPU time, same figures, notch bench at tt), a 200 ps ceiling for the startup run (54 % less, settling moved by at most 0.02 us at tt), the two runs of the blocker bench and the three of the confirm bench side by side in one bench, and the two configurations of signoff/ run at once by ``make signoff``, so that the drawn core's runs overlap the chain's. The last two change no figure and move only wall time. The 20 ps ceiling of the chain transients stays (design review, R19).
 
 CI over its time limit
@@ -318,4 +367,4 @@ ngspice traps
    A parameter named ``ln`` clashes with the ``ln()`` function. ``compose`` reads a list of negative offsets as one subtraction, so each negative value is put in parentheses. ``let`` vectors are lost when the current plot changes, so values are kept in ``set`` variables or addressed as ``ac1.name``. Deck parameters are not visible in ``.control`` without ``.csparam``. ngspice repeats a time point at a breakpoint, so the waveform reader keeps the later sample.
 
 Loop probe on a latched loop
-   The double-injection probe reads the loop gain around the operating point that ngspice finds. A loop with positive feedback can settle at a rail, where its gain is below one and no crossing is found, so the stability bench alone would pass it; the bench now fails such a loop with its reason (design review, R14). The first planted fault (CMFB sense inverted) was aimed at the passband gain. With the drawn core the passband gain misses its row without any fault, so a fault aimed at it proves nothing. A gm stage with each feedback resistor returned from the other side's output latches, and its loop probe then reads 188 deg of margin at tt (scratch loop deck from the stability bench), so the stability row does not catch it either. The planted fault is now the gm stage's supply and ground resistors written with 32 strips instead of 16, which raises the gm stage from 23.1 to 34.9 mW (gm_stage bench, tt) and the chain above its 60 mW power row.
+   The double-injection probe reads the loop gain around the operating point that ngspice finds. A loop with positive feedback can settle at a rail, where its gain is below one and no crossing is found, so the stability bench alone would pass it; the bench now fails such a loop with its reason (design review, R14). The first planted fault (CMFB sense inverted) was aimed at the passband gain. With the drawn core the passband gain misses its row without any fault, so a fault aimed at it proves nothing. A gm stage with each feedback resistor returned from the other side's output latches, and its loop probe then reads 188 deg of margin at tt (scratch loop deck from the stability bench), so the stability row does not catch it either. A check of the cut net's operating point (within 10 % of vdd of a rail) would not catch it: run in a copy of the stability bench on that fault (signoff sim, tt, 2026-12-21), ngspice's operating point sits at the symmetric, metastable point (g_p at 0.83 V) and the probe read 186.6 deg, since a cut of g_p alone sees the common-mode loop, negative through the shared supply and ground resistors, together with the differential one, which is positive. The check was not kept; the fault needs a differential-mode probe (both gates cut, antiphase injection), which is on the open list. The planted fault is now the gm stage's supply and ground resistors written with 32 strips instead of 16, which raises the gm stage from 23.1 to 34.9 mW (gm_stage bench, tt) and the chain above its 60 mW power row.

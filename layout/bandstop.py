@@ -14,10 +14,11 @@ Floor plan of one side (p on the left; n is its mirror image):
            i end     i row: 57 columns                                                    clock lines g0..g3
 
 Each switched node has one met3 track in the band, reached by short stubs from both rows: the outputs of a row on
-the two tracks next to it, the inputs across the band. A yp line shields the two pairs of tracks from each other, and
-the order within each pair changes at the middle of the rows. The C_n array of a side has two rows of stacked units
-(cap_mim_m3_1 under cap_mim_m3_2, the switched node on the met4 between them) above and below the band, whose tracks
-run on between them to the units' met4 tabs, and a dummy column at each end.
+the two tracks next to it, the inputs across the band. yp lines run on met3 between and outside the tracks and on
+met1 between neighbouring stubs of different nets, and the order within each pair of tracks changes at the middle of
+the rows. The C_n array of a side has two rows of stacked units (cap_mim_m3_1 under cap_mim_m3_2, the switched node
+on the met4 between them) above and below the band, whose tracks run on between them to the units' met4 tabs, and a
+dummy column at each end.
 """
 
 import math
@@ -28,8 +29,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from kit import (M1W, M2W, M3W, SD, TAP_H, WELL, Cell, fet, fet_width, hwire, mim_stack, res_high_po,  # noqa: E402
-                 snap, tap_column, tap_strip, via, via_array, via_cells, vwire)
+from kit import (LICON, LICON_PITCH, M1W, M2W, M3W, SD, TAP_H, WELL, Cell, count_in, fet, fet_width, hwire,  # noqa: E402
+                 li_m1, mim_stack, res_high_po, snap, tap_column, tap_strip, via, via_array, via_cells, vwire)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "bandstop.spice"
@@ -63,7 +64,8 @@ def fail(message):
 
 # gm unit, drawn with the band above it (the i row; the q row is the same cell turned by 180 degrees).
 # Top down: tier 1 (the two input islands and the sink pair, their band terminals at the top edge), the group band
-# (each group's sink, sp, sn and tail lines on met2), then the tails in a vdd well beside the degeneration resistor.
+# (each group's sink and tail lines on met2), then the tails in a vdd well beside the degeneration resistor, under
+# each group's sp and sn lines on met3.
 
 W = 7.84            # column pitch: island well, 1.27, island well, 0.34, sink pair, 0.34
 X_P = 0.18          # in_p diffusion, drain stripe left
@@ -72,13 +74,13 @@ X_S = 4.57          # sink pair diffusion: drain outp, source vss, drain outn
 X_T = 0.99          # tail pair diffusion: drain sp, source vdd, drain sn
 X_R = 4.06          # degeneration resistor, poly left edge
 TRACK_PITCH = 0.5
-ORDER = ["sink", "sp", "sn", "tail"]   # blocks of the group band, top down, each one track a group
+ORDER = ["sink", "tail"]               # blocks of the group band, top down, each one track a group
 # bottom up: the resistor from 0.64, the tails' top 0.8 under its top (at least 13.3 up, for their tap and well),
-# the group band 13.5 over the tails, the vss rail, the sinks and islands
+# the group band 1.5 over its tracks above the tails, the vss rail, the sinks and islands
 Y_RES = 0.64                                           # resistor poly bottom
 Y_T = snap(max(Y_RES + DEGEN["l"] + 2 * 2.08 - 0.8, TAIL["w"] + 1.3))   # top of the tails' diffusion
 Y_VDD = snap(Y_T - TAIL["w"] - 0.3 - TAP_H / 2)        # vdd rail (met2) on the tails' tap
-Y_GROUP = snap(Y_T + 13.5)                             # first (top) track of the group band
+Y_GROUP = snap(Y_T + 1.5 + len(ORDER) * len(GROUPS) * TRACK_PITCH)   # first (top) track of the group band
 Y_VSS = snap(Y_GROUP + 0.8)                            # vss rail (met2) on the sinks' tap
 Y_D1 = snap(Y_VSS + UNIT_SINK["w"] + 0.905)            # top of the islands' and sinks' diffusion
 H = snap(Y_D1 + 0.6)                                   # unit height, up to the band
@@ -89,6 +91,19 @@ JOG_SN = snap(Y_T + 1.1)           # tails' sn drain to the sn column
 def group_track(kind, group):
     """y of a group line in the unit's frame."""
     return snap(Y_GROUP - (ORDER.index(kind) * len(GROUPS) + GROUPS.index(group)) * TRACK_PITCH)
+
+
+# each group's sp and sn lines on met3 over the tails, clear of the vdd bus, away from the sink and tail lines: the sp
+# lines top down from the base group, then the sn lines in the opposite order, so that a group's own sp and sn lie
+# furthest apart and the base group's and group 4's (on together at mid code) lie next to each other, in phase.
+# Group 0 is one unit, whose sp and sn need no line
+SOURCE_ORDER = [("sp", g) for g in GROUPS[:1] + GROUPS[:1:-1]] + [("sn", g) for g in GROUPS[2:] + GROUPS[:1]]
+SOURCE_W, SOURCE_PITCH = 0.3, 0.98
+
+
+def source_track(kind, group):
+    """y of a group's sp or sn line (met3) in the unit's frame."""
+    return snap(Y_T - 0.5 - SOURCE_ORDER.index((kind, group)) * SOURCE_PITCH)
 
 
 # x of the unit's columns
@@ -106,27 +121,52 @@ SINK_OUTN = snap(X_S + 2.5 * SD + 2 * UNIT_SINK["l"])   # the sink's outn drain,
 Y_BRIDGE = snap(Y_D1 + 0.3)
 
 
+def top_contact(c, x, y0, w, span=0.7):
+    """mcons and met1 over the top span of an li drain stripe that fet() drew at x, from y0, w high (a drain with met1
+    over all of it couples to its source and gate beside it). Returns the met1 box."""
+    n = count_in(w, LICON, LICON_PITCH, 0.06)
+    top = snap(y0 + w / 2 - ((n - 1) * LICON_PITCH + LICON) / 2 + (n - 1) * LICON_PITCH + LICON + 0.08)
+    return li_m1(c, x - LICON / 2, top - span, x + LICON / 2, top)
+
+
 def gm_unit(layout, name, dummy=False):
     c = Cell(layout, name)
     # tier 1: input islands, each in its own well tied to its source by a tap under the source stripe;
-    # in_p has its drain on the left, in_n on the right, and both gates are contacted over their sources
+    # in_p has its drain on the left, in_n on the right, and both gates are contacted over their sources.
+    # Outside the dummy each drain has met1 only at its top and each source stripe is li only, down to its tap, so
+    # that no met1 of a switched node runs beside a source, a gate or the sinks' vss stripe
     islands = []
     for x0, s_left in ((X_P, False), (X_N, True)):
         width = fet_width(1, INPUT["l"])
         x_g = x0 + 0.3 if s_left else x0 + width - 0.3
-        f = fet(c, x0, Y_D1 - INPUT["w"], "pfet_lvt", INPUT["w"], INPUT["l"], 1, bars=[("top", [0], x_g)])
+        f = fet(c, x0, Y_D1 - INPUT["w"], "pfet_lvt", INPUT["w"], INPUT["l"], 1, bars=[("top", [0], x_g)],
+                stripes=True if dummy else set())
+        if not dummy:
+            i_d = 1 if s_left else 0
+            f.stripes[i_d] = top_contact(c, f.sd[i_d], Y_D1 - INPUT["w"], INPUT["w"])
         y_tap = Y_D1 - INPUT["w"] - 0.3 - TAP_H
         xs = x0 if s_left else x0 + width - SD
-        tap_strip(c, xs, xs + SD, y_tap, "n", margin=0.07)
+        tap = tap_strip(c, xs, xs + SD, y_tap, "n", margin=0.07)
         c.rect("nwell", x0 - WELL, y_tap - WELL, x0 + width + WELL, Y_D1 + WELL)
         source, drain = (f.stripes[0], f.stripes[1]) if s_left else (f.stripes[1], f.stripes[0])
+        if source is None:
+            x_s = f.sd[0 if s_left else 1]
+            c.rect("li", x_s - LICON / 2, y_tap + TAP_H / 2 - LICON / 2, x_s + LICON / 2, Y_D1 - INPUT["w"] + 0.3)
+            source = tap
         islands.append(dict(source=source, drain=drain, gate=f.bars[0], x_gate=snap(x_g)))
     # sink pair: drain outp, source vss, drain outn; each gate contacted under it
     sink = fet(c, X_S, Y_D1 - UNIT_SINK["w"], "nfet", UNIT_SINK["w"], UNIT_SINK["l"], 2,
-               bars=[("bottom", [0], COL["sink1"]), ("bottom", [1], COL["sink2"])])
+               bars=[("bottom", [0], COL["sink1"]), ("bottom", [1], COL["sink2"])], stripes=True if dummy else set())
+    if not dummy:
+        for i in (0, 2):
+            sink.stripes[i] = top_contact(c, sink.sd[i], Y_D1 - UNIT_SINK["w"], UNIT_SINK["w"])
     y_ptap = snap(Y_D1 - UNIT_SINK["w"] - 0.5 - 0.2 - TAP_H)
     tap = tap_strip(c, COL["vss"] - 0.3, COL["vss"] + 0.3, y_ptap, "p", margin=0.07)
-    vwire(c, "m1", COL["vss"], tap[1], sink.stripes[1][3], M1W)
+    if dummy:
+        vwire(c, "m1", COL["vss"], tap[1], sink.stripes[1][3], M1W)
+    else:
+        c.rect("li", COL["vss"] - LICON / 2, y_ptap + TAP_H / 2 - LICON / 2, COL["vss"] + LICON / 2,
+               Y_D1 - UNIT_SINK["w"] + 0.3)
     via(c, "via1", COL["vss"], Y_VSS, horizontal=False)
     low_sink = group_track("sink", GROUPS[-1]) - 0.2
     for x, bar in ((COL["sink1"], sink.bars[0]), (COL["sink2"], sink.bars[1])):
@@ -169,7 +209,7 @@ def gm_unit(layout, name, dummy=False):
             via(c, "via1", x, Y_VSS, horizontal=False)
         via(c, "via1", COL["sp"], Y_VDD, horizontal=False)
         hwire(c, "m1", COL["sp"] - M1W / 2, COL["tail"] + M1W / 2, top_tail - 0.2, M1W)
-        y_mid = group_track("sp", GROUPS[0]) + TRACK_PITCH / 2
+        y_mid = group_track("sink", GROUPS[-1]) - TRACK_PITCH / 2
         hwire(c, "m1", COL["sp"] - M1W / 2, COL["sn"] + M1W / 2, y_mid, M1W)
     else:
         # outp: the in_n drain and the sink's outp drain joined; the sink's outn drain up to the bridges' height
@@ -245,8 +285,12 @@ def gm_row(layout, name, unit, dummy, middle_mirrored):
             c.place(dummy, x + W, mirror_x=True) if i > MIDDLE else c.place(dummy, x)
             continue
         c.place(unit, x + W, mirror_x=True) if turn[i] else c.place(unit, x)
-        for kind, column in (("tail", "tail"), ("sp", "sp"), ("sn", "sn"), ("sink", "sink1"), ("sink", "sink2")):
+        for kind, column in (("tail", "tail"), ("sink", "sink1"), ("sink", "sink2")):
             via(c, "via1", unit_x(i, turn[i], COL[column]), group_track(kind, group), horizontal=False)
+        for kind, column in (("sp", "sp"), ("sn", "tail_sn")):
+            if (kind, group) in SOURCE_ORDER:
+                for v in ("via1", "via2"):
+                    via(c, v, unit_x(i, turn[i], COL[column]), source_track(kind, group), horizontal=False)
     outn = dict(STUBS)["outn"]
     for i, m in enumerate(turn):
         if m is None:
@@ -267,6 +311,10 @@ def gm_row(layout, name, unit, dummy, middle_mirrored):
     for kind in ORDER:
         for group in GROUPS:
             hwire(c, "m2", 0, ROW, group_track(kind, group), M2W)
+    # each source line from its group's first unit to its last; group 0, one unit, needs none
+    for kind, group in SOURCE_ORDER:
+        xs = [unit_x(i, turn[i], COL[kind if kind == "sp" else "tail_sn"]) for i, g in enumerate(COLUMNS) if g == group]
+        hwire(c, "m3", min(xs) - 0.25, max(xs) + 0.25, source_track(kind, group), SOURCE_W)
     for y in (Y_VSS, Y_VDD):
         hwire(c, "m2", 0, ROW, y, 0.5)
         c.rect("m4", 0, y - SUPPLY_M4 / 2, ROW, y + SUPPLY_M4 / 2)
@@ -487,13 +535,13 @@ def end_column(layout, name):
 
 # the band: four met3 tracks shared by the two rows of a side, their order changed in four equal segments
 
-BAND = [0.35, 1.55, 3.45, 4.65]    # track centres above the i row's top edge
-BAND_H = 5.0
-SHIELD = 2.5         # a yp line between the two pairs of tracks, so that no two quadrature nodes lie side by side
+SHIELD_W, SHIELD_GAP = 0.3, 0.4   # yp lines about every track, so that each node's wiring sees y, not its neighbours
+SHIELDS = [snap(SHIELD_W / 2 + k * (SHIELD_W + M3W + 2 * SHIELD_GAP)) for k in range(5)]   # above the row's edge
+BAND = [snap(y + SHIELD_W / 2 + SHIELD_GAP + M3W / 2) for y in SHIELDS[:4]]                  # track centres
+BAND_H = snap(SHIELDS[-1] + SHIELD_W / 2)
 Y_Q = 2 * H + BAND_H               # the q row is the i row's cell turned by 180 degrees about (x, Y_Q / 2)
 # left of the middle of the rows, and right of it: each row's outputs on the two tracks next to it, their order
-# swapped at the middle so that each output stub is as long in one half as its neighbour's in the other, and each
-# node lies beside the yp shield for half the length
+# swapped at the middle so that each output stub is as long in one half as its neighbour's in the other
 SEGMENTS_ORDER = [("p1", "p3", "p0", "p2"), ("p3", "p1", "p2", "p0")]
 ROW_NETS = {"i": {"inp": "p0", "inn": "p2", "outp": "p3", "outn": "p1"},
             "q": {"inp": "p1", "inn": "p3", "outp": "p0", "outn": "p2"}}
@@ -565,13 +613,16 @@ def draw_band(c, terminals, x_start, ends, cross_at):
             if net2 != net and a < b2 and a2 < b:
                 fail(f"band stubs of {net} and {net2} at {x:.3f} and {x2:.3f} come too close")
     # terminals onto their tracks: stubs from a row under (below) or over (above) the band, met4 tabs of the array
+    stubs = []
     for net, x, kind in terminals:
         s = sum(1 for x0, _ in crossings if x > x0)
         y = H + BAND[SEGMENTS_ORDER[s].index(net)]
         if kind == "below":
-            vwire(c, "m1", x, H - 0.1, y + 0.2, M1W)
+            vwire(c, "m1", x, H - 0.1, y + 0.2, STUB_W)
         elif kind == "above":
-            vwire(c, "m1", x, y - 0.2, H + BAND_H + 0.1, M1W)
+            vwire(c, "m1", x, y - 0.2, H + BAND_H + 0.1, STUB_W)
+        if kind in ("below", "above"):
+            stubs.append((x, net, kind, y - H))
         elif kind == "tab0":
             c.rect("m4", x - 0.5, CN_ROW0 + CN["l"] - 0.3, x + 0.5, y + 0.35)
         elif kind == "tab1":
@@ -581,7 +632,64 @@ def draw_band(c, terminals, x_start, ends, cross_at):
             via(c, "via2", x, y)
         else:
             via(c, "via3", x, y)
+    stub_shields(c, stubs, [x0 for x0, _ in crossings])
     return pieces, crossings
+
+
+STUB_W = 0.14        # met1 of a stub in the band, so that a yp line fits between two stubs 0.665 apart
+PAD_HALF = (0.13, 0.16)   # half sizes of a stub's via1 pad on met1
+
+
+def stub_shields(c, stubs, cross_x):
+    """A met1 yp line between each two neighbouring stubs of different nets where both cross the same height of the
+    band, so that their coupling goes to y. Each line climbs (or drops) beside the stub that ends first, past its pad,
+    onto the yp shield 0.8 um beyond that stub's track. stubs: [(x, net, kind, track y above H)]."""
+    span = lambda s: (0.0, s[3] + 0.2) if s[2] == "below" else (s[3] - 0.2, BAND_H)
+    stubs = sorted(stubs)
+    vias = {}
+    for a, b in zip(stubs, stubs[1:]):
+        d = b[0] - a[0]
+        if a[1] == b[1] or not 0.63 <= d <= 1.6:
+            continue
+        (a0, a1), (b0, b1) = span(a), span(b)
+        lo_raw, hi_raw = max(a0, b0), min(a1, b1)
+        if hi_raw - lo_raw < 0.6:
+            continue
+        # the stub that ends inside the overlap, and the way out past its end
+        way = None
+        for e in (a, b):
+            if e[2] == "below" and abs(span(e)[1] - hi_raw) < 1e-6:
+                way = (e, 1)
+            elif e[2] == "above" and abs(span(e)[0] - lo_raw) < 1e-6 and way is None:
+                way = (e, -1)
+        e, sense = way
+        if any(abs(e[0] - x0) < 2.0 for x0 in cross_x):
+            continue
+        y_jog = snap(e[3] + sense * 0.35) if sense > 0 else snap(e[3] - 0.35 - STUB_W)   # jog bottom
+        y_via = snap(e[3] + sense * 0.8)
+        lo = max(lo_raw, 0.14) if sense > 0 else y_jog
+        hi = y_jog + STUB_W if sense > 0 else min(hi_raw, BAND_H - 0.14)
+        # the line's centre: mid-way, or away from a neighbour's pad where the two are close
+        mid = snap((a[0] + b[0]) / 2)
+        zones = []
+        if d < 0.69:
+            for s, x_c in ((a, snap(a[0] + 0.345)), (b, snap(b[0] - 0.345))):
+                zones.append((s[3] - PAD_HALF[1] - 0.14 - STUB_W, s[3] + PAD_HALF[1] + 0.14 + STUB_W, x_c))
+        cuts = sorted({lo, hi} | {v for z in zones for v in z[:2] if lo < v < hi})
+        for y1, y2 in zip(cuts, cuts[1:]):
+            x_c = next((z[2] for z in zones if z[0] <= (y1 + y2) / 2 <= z[1]), mid)
+            # pieces overlap by a width where the line steps sideways, so that the step leaves no neck
+            c.rect("m1", x_c - STUB_W / 2, H + max(lo, y1 - STUB_W), x_c + STUB_W / 2, H + min(hi, y2 + STUB_W))
+        x_end = next((z[2] for z in zones if z[0] <= (y_jog if sense > 0 else y_jog + STUB_W) <= z[1]), mid)
+        c.rect("m1", min(x_end, e[0]) - STUB_W / 2, H + y_jog, max(x_end, e[0]) + STUB_W / 2, H + y_jog + STUB_W)
+        vwire(c, "m1", e[0], H + y_jog + (0 if sense > 0 else STUB_W), H + y_via, STUB_W)
+        if (e[0], y_via) not in vias:
+            near = [x for x, y in vias if y == y_via and abs(x - e[0]) < 1.0]
+            if near:
+                print(f"note: shield vias at {e[0]:.3f} and {near[0]:.3f}, {y_via:.2f}")
+            vias[(e[0], y_via)] = True
+            via(c, "via1", e[0], H + y_via, horizontal=False)
+            via(c, "via2", e[0], H + y_via)
 
 
 # switches, under the band at the inner end of the rows
@@ -632,15 +740,15 @@ def switch_row(c, x0, nets, clock):
 # C_n array of a side: two rows of stacked sites about the band, four core columns between two dummy columns
 
 CN_GAP = 3.0                       # between the plates of two sites
-CN_MARGIN = 2.0                    # a capacitor's edge to the nearest band track's edge
+CN_MARGIN = 2.0                    # a capacitor's edge to the band's outer yp shield (capm.11, capm.2b, cap2m.11)
 CN_PX = snap(CN["w"] + 0.4 + CN_GAP)
 CN_COLS = 8
 # nets of the core sites, p_k as k, row 0 under the band: found by trying every split of the twelve sites into four
 # triples, keeping those whose centroids lie within a sixth of a column and of a row of the array's centre, then the
 # one where each quadrature pair of plates lies side by side once
 CN_MAP = ("021031", "133220")
-CN_ROW0 = snap(H + BAND[0] - M3W / 2 - CN_MARGIN - CN["l"])     # capm bottom of the row under the band
-CN_ROW1 = snap(H + BAND[3] + M3W / 2 + CN_MARGIN)                # capm bottom of the row over it
+CN_ROW0 = snap(H + SHIELDS[0] - SHIELD_W / 2 - CN_MARGIN - CN["l"])     # capm bottom of the row under the band
+CN_ROW1 = snap(H + SHIELDS[-1] + SHIELD_W / 2 + CN_MARGIN)               # capm bottom of the row over it
 CN_STRAP = 4.0                     # the y strap along a row's outer edge: met3, met4 islands, met5
 
 
@@ -755,12 +863,6 @@ def side(layout):
         for x, r in items:
             terminals.append((net, x, f"tab{r}"))
         ends[net] = snap(max(x for x, _ in items) + 0.6)
-    # the yp shield in the middle of the band, onto the middle met5 stripe of the array's first core column
-    x_y = snap(x_a0 + 0.2 + CN_PX + 0.25 + (CN["w"] - 1.3) / 2 + 0.4)
-    hwire(c, "m3", min(x for _, x, _ in terminals) - 0.6, max(max(ends.values()), x_y + 0.5), H + SHIELD, 0.3)
-    via(c, "via3", x_y, H + SHIELD)
-    c.rect("m4", x_y - 0.6, H + SHIELD - 0.6, x_y + 0.6, H + SHIELD + 0.6)
-    c.rect("via4", x_y - 0.4, H + SHIELD - 0.4, x_y + 0.4, H + SHIELD + 0.4)
     sd.x_c = snap(a_right + 3.0)
     x_start = snap(min(x for _, x, _ in terminals) - 0.6)
     # the orders change in the slot left of the middle column, where neither row has a terminal
@@ -769,6 +871,21 @@ def side(layout):
     gap = max(zip(near, near[1:]), key=lambda g: g[1] - g[0])
     x_cross = snap((gap[0] + gap[1]) / 2)
     pieces, crossings = draw_band(c, terminals, x_start, ends, [x_cross])
+    # the yp shields: joined by a comb left of the tracks, cut where a crossover climbs through them, each one onto
+    # the middle met5 stripe of the array's first core column
+    x_y = snap(x_a0 + 0.2 + CN_PX + 0.25 + (CN["w"] - 1.3) / 2 + 0.4)
+    x_comb = snap(x_start - SHIELD_GAP - SHIELD_W / 2)
+    x_end = snap(max(max(ends.values()), x_y + 0.6) + 0.5)
+    vwire(c, "m3", x_comb, H + SHIELDS[0], H + SHIELDS[-1], SHIELD_W)
+    for k, y in enumerate(SHIELDS):
+        cuts = [x0 for x0, pairs in crossings if any(lo < k <= hi for lo, hi in pairs)]
+        bounds = [x_comb - SHIELD_W / 2] + [v for x0 in cuts for v in (x0 - M3W / 2 - SHIELD_GAP,
+                                                                     x0 + M3W / 2 + SHIELD_GAP)] + [x_end]
+        for x1, x2 in zip(bounds[::2], bounds[1::2]):
+            hwire(c, "m3", x1, x2, H + y, SHIELD_W)
+        via(c, "via3", x_y, H + y)
+        c.rect("m4", x_y - 0.6, H + y - 0.6, x_y + 0.6, H + y + 0.6)
+        c.rect("via4", x_y - 0.4, H + y - 0.4, x_y + 0.4, H + y + 0.4)
     sd.labels = {net: ((p[0][0] + p[0][1]) / 2, H + p[0][2]) for net, p in pieces.items()}
     sd.yp = (snap(x_a0 + CN_PX + 15.0), snap(CN_ROW0 - 2.0))
     # clock lines: each as long as the others from its gate contact to the centre, vss shields between and outside

@@ -88,11 +88,17 @@ def cmfb_load(lines):
     return [name for name in loops.elements_on(lines, "cmo") if not name.lower().startswith(("xcm_", "c"))]
 
 
-LOOPS = [
+GM_LOOPS = [
     # name, subcircuit, net, moved elements (or a function of the subcircuit's lines that names them),
-    # moved side is the load, instance path to retarget
+    # moved side is the load, instance path to retarget; two nets and two lists of moved elements cut both
+    # at once with antiphase injection, for the differential mode
     ("gm_stage_p", "gm_stage", "g_p", ["xrf_p"], False, None),
     ("gm_stage_n", "gm_stage", "g_n", ["xrf_n"], False, None),
+    # a cut of one gate sees the common-mode loop, negative through the shared resistors, with the
+    # differential one, which the signal sees
+    ("gm_stage_dm", "gm_stage", ("g_p", "g_n"), (["xrf_p"], ["xrf_n"]), False, None),
+]
+LOOPS = GM_LOOPS + [
     ("cmfb_ip", "bandstop_gmcell", "cmo", cmfb_load, True, ("bandstop", "xgmp_i")),
     ("cmfb_qp", "bandstop_gmcell", "cmo", cmfb_load, True, ("bandstop", "xgmp_q")),
     ("cmfb_in", "bandstop_gmcell", "cmo", cmfb_load, True, ("bandstop", "xgmn_i")),
@@ -118,7 +124,7 @@ def cmfb_load_flat(net):
 
 
 # the drawn bandstop is one flat subcircuit, in which each gm cell's nets carry its instance name
-LOOPS_DRAWN = LOOPS[:2] + [(name, "bandstop", f"{cell}_cmo", cmfb_load_flat(f"{cell}_cmo"), True, None)
+LOOPS_DRAWN = GM_LOOPS + [(name, "bandstop", f"{cell}_cmo", cmfb_load_flat(f"{cell}_cmo"), True, None)
                            for name, cell in (("cmfb_ip", "xgmp_i"), ("cmfb_qp", "xgmp_q"), ("cmfb_in", "xgmn_i"),
                                               ("cmfb_qn", "xgmn_q"))]
 
@@ -448,7 +454,8 @@ def stability():
     """Phase margin of every feedback loop from double injection in .ac, and the ring-down of the notch.
 
     Each CMFB loop also prints its loop gain at the lowest frequency. A loop with no unity crossing has no
-    phase margin: the worst margin is then not printed and the bench fails with that reason at its end.
+    phase margin, and a loop whose feedback is positive at low frequency has none that counts: its margin
+    and the worst margin are then not printed and the bench fails with that reason at its end.
     """
     cells = Path(setting("netlist")).read_text()
     top = (ROOT / "cells" / "nicnotch.spice").read_text()
@@ -460,8 +467,13 @@ def stability():
             parts = loops.subcircuits(cells)
             if subckt not in parts:
                 raise BenchError(f"the netlist has no subcircuit {subckt}")
-            names = moved(parts[subckt]) if callable(moved) else moved
-            lines, driver, load = loops.cut(parts[subckt], net, names, moved_is_load, tv, ti)
+            if isinstance(net, tuple):
+                sides = list(zip(net, moved))
+                lines, probes = loops.cut_pair(parts[subckt], sides, moved_is_load, tv, ti)
+            else:
+                names = moved(parts[subckt]) if callable(moved) else moved
+                lines, driver, load = loops.cut(parts[subckt], net, names, moved_is_load, tv, ti)
+                probes = [(driver, load, loops.PROBE_V)]
             path = INSTANCE[retargeted[0] if retargeted else subckt]
             if retargeted:
                 lines[0] = lines[0].replace(subckt, f"{subckt}_probe", 1)
@@ -471,34 +483,52 @@ def stability():
                     f".subckt {retargeted[0]} ", f".subckt {retargeted[0]}_loop ", 1)
                 top_text = top.replace(f" {retargeted[0]}\n", f" {retargeted[0]}_loop\n")
             else:
+                if "\n".join(parts[subckt]) not in cells:
+                    raise BenchError(f"the subcircuit {subckt} is not found as one block of lines in the netlist")
                 netlist = cells.replace("\n".join(parts[subckt]), "\n".join(lines))
                 top_text = top
             deck_name = f"loop_{name}_{label}"
             (folder() / f"{deck_name}.cells").write_text(netlist + "\n" + top_text)
+            vectors, columns = [], []
+            for index, (driver, load, source) in enumerate(probes):
+                vectors += [f"let vdrv{index} = v({path}.{driver})", f"let vload{index} = v({path}.{load})",
+                            f"let iprobe{index} = i(v.{path}.{source})"]
+                columns += [f"{part}({vector}{index})" for vector in ("vdrv", "vload", "iprobe")
+                            for part in ("real", "imag")]
             body = [
                 ".control",
                 "op",
                 "ac dec 40 1e3 20e9",
-                f"let vdrv = v({path}.{driver})",
-                f"let vload = v({path}.{load})",
-                f"let iprobe = i(v.{path}.{loops.PROBE_V})",
+                *vectors,
                 "set wr_singlescale",
                 "set wr_vecnames",
                 "option numdgt=9",
-                f"wrdata {deck_name}.txt real(vdrv) imag(vdrv) real(vload) imag(vload) real(iprobe) imag(iprobe)",
+                f"wrdata {deck_name}.txt {' '.join(columns)}",
                 ".endc",
             ]
             ngspice(deck_name, compose(deck_name, {"code": UNTRIMMED_CODE, "held": 1}, body, saves="",
                                        cells=[folder() / f"{deck_name}.cells"]))
             runs[label] = numpy.loadtxt(folder() / f"{deck_name}.txt", skiprows=1, ndmin=2)
+            if runs[label].shape[1] != 1 + len(columns):
+                raise BenchError(f"{deck_name}.txt has {runs[label].shape[1]} columns, not {1 + len(columns)}")
         freq = runs["v"][:, 0]
-        v_driver = runs["v"][:, 1] + 1j * runs["v"][:, 2]
-        v_load = runs["v"][:, 3] + 1j * runs["v"][:, 4]
-        current = runs["i"][:, 5] + 1j * runs["i"][:, 6]
-        gain = loops.loop_gain(v_driver, v_load, current)
+
+        def phasors(label, index, quantity):
+            column = 1 + 6 * index + 2 * quantity
+            return runs[label][:, column] + 1j * runs[label][:, column + 1]
+
+        sides = range(len(probes))
+        v_driver = [phasors("v", index, 0) for index in sides]
+        v_load = [phasors("v", index, 1) for index in sides]
+        current = [phasors("i", index, 2) for index in sides]
+        if len(probes) == 2:
+            gain = loops.differential_loop_gain(v_driver, v_load, current)
+        else:
+            gain = loops.loop_gain(v_driver[0], v_load[0], current[0])
         if name.startswith("cmfb"):
             figure(f"lf_gain_{name}_db", loops.low_frequency_gain_db(freq, gain))
         try:
+            loops.check_negative_feedback(freq, gain)
             margins[name] = loops.phase_margin(freq, gain)
         except measure.MeasureError as error:
             failed.append(f"{name}: {error}")

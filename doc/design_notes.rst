@@ -367,4 +367,4 @@ ngspice traps
    A parameter named ``ln`` clashes with the ``ln()`` function. ``compose`` reads a list of negative offsets as one subtraction, so each negative value is put in parentheses. ``let`` vectors are lost when the current plot changes, so values are kept in ``set`` variables or addressed as ``ac1.name``. Deck parameters are not visible in ``.control`` without ``.csparam``. ngspice repeats a time point at a breakpoint, so the waveform reader keeps the later sample.
 
 Loop probe on a latched loop
-   The double-injection probe reads the loop gain around the operating point that ngspice finds. A loop with positive feedback can settle at a rail, where its gain is below one and no crossing is found, so the stability bench alone would pass it; the bench now fails such a loop with its reason (design review, R14). The first planted fault (CMFB sense inverted) was aimed at the passband gain. With the drawn core the passband gain misses its row without any fault, so a fault aimed at it proves nothing. A gm stage with each feedback resistor returned from the other side's output latches, and its loop probe then reads 188 deg of margin at tt (scratch loop deck from the stability bench), so the stability row does not catch it either. A check of the cut net's operating point (within 10 % of vdd of a rail) would not catch it: run in a copy of the stability bench on that fault (signoff sim, tt, 2026-12-21), ngspice's operating point sits at the symmetric, metastable point (g_p at 0.83 V) and the probe read 186.6 deg, since a cut of g_p alone sees the common-mode loop, negative through the shared supply and ground resistors, together with the differential one, which is positive. The check was not kept; the fault needs a differential-mode probe (both gates cut, antiphase injection), which is on the open list. The planted fault is now the gm stage's supply and ground resistors written with 32 strips instead of 16, which raises the gm stage from 23.1 to 34.9 mW (gm_stage bench, tt) and the chain above its 60 mW power row.
+   The double-injection probe reads the loop gain around the operating point that ngspice finds. A loop with positive feedback can settle at a rail, where its gain is below one and no crossing is found, so the stability bench alone would pass it; the bench now fails such a loop with its reason (design review, R14). The first planted fault (CMFB sense inverted) was aimed at the passband gain. With the drawn core the passband gain misses its row without any fault, so a fault aimed at it proves nothing. A gm stage with each feedback resistor returned from the other side's output latches, yet the bench passed it: run in a copy of the stability bench on that fault (signoff sim, tt, 2026-12-21), ngspice's operating point sits at the symmetric, metastable point (g_p at 0.83 V), so a check of the cut net's operating point (within 10 % of vdd of a rail) would not catch it, and the probe read 186.6 deg, since a cut of g_p alone sees the common-mode loop, negative through the shared supply and ground resistors, together with the differential one, which is positive. Cause: the bench cut one side of a differential loop. Fix: the bench also cuts g_p and g_n together at xrf_p and xrf_n with antiphase injection and forms the differential loop gain from the half-differences of the two sides (gm_stage_dm, counted in the worst margin), and it fails any loop whose gain at the lowest frequency lies more than 135 deg in phase from 0, that is positive feedback. Schematic gm stage with the extracted core, tt (stability bench, signoff sim, 2026-12-21, run good on the product and run crossed on a scratch copy with the crossed resistors): on the product the differential loop reads 87.1 deg of margin, against 95.8 deg for each one-gate cut, and the worst margin is 64.9 deg (cmfb_ip, cmfb_in); on the crossed copy it reads 25.4 dB at 180 deg at 1 kHz and the bench fails with "gm_stage_dm: the feedback is positive at low frequency", while the one-gate cuts still read 186.6 deg. Read from the two runs' loop data with the bench's loop code (not printed by the bench): the differential loop gain is 25.4 dB at 1 kHz on both, at 0 deg on the product and 180 deg on the crossed copy, crossing one at about 25 MHz, where the margin reads 87.1 and -92.9 deg. The crossed copy is not a planted fault: a planted fault reruns its row at every corner, and this bench holds a ring-down transient of about 15 CPU minutes. The planted fault is the gm stage's supply and ground resistors written with 32 strips instead of 16, which raises the gm stage from 23.1 to 34.9 mW (gm_stage bench, tt) and the chain above its 60 mW power row.

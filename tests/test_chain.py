@@ -220,3 +220,16 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
     # every slot is free again
     with chain.run_slot(tmp_path, slots=2), chain.run_slot(tmp_path, slots=2):
         pass
+
+
+def test_differential_loop_of_the_gm_stage_cuts_both_gates_at_their_feedback_resistors():
+    entry = [loop for loop in chain.LOOPS if loop[0] == "gm_stage_dm"]
+    assert entry and entry == [loop for loop in chain.LOOPS_DRAWN if loop[0] == "gm_stage_dm"]
+    _, subckt, nets, moved, moved_is_load, retargeted = entry[0]
+    cell = (chain.ROOT / "cells" / "gm_stage.spice").read_text()
+    lines = chain.loops.subcircuits(cell)[subckt]
+    cut, probes = chain.loops.cut_pair(lines, list(zip(nets, moved)), moved_is_load, 1, 0)
+    assert chain.loops.elements_on(cut, "g_p_loopside") == ["xrf_p", "vloopprobe_g_p", "iloopprobe_g_p"]
+    assert chain.loops.elements_on(cut, "g_n_loopside") == ["xrf_n", "vloopprobe_g_n", "iloopprobe_g_n"]
+    assert chain.loops.elements_on(cut, "g_p")[:3] == ["xcin_p", "xmn_p", "xmp_p"]
+    assert [driver for driver, _, _ in probes] == ["g_p_loopside", "g_n_loopside"]

@@ -13,7 +13,8 @@ unit:
 # every configuration at once, so that the drawn core's runs overlap the chain's; each one's output in turn.
 # signoff starts a configuration's runs in the order of its rows, as many at once as -j; the chain's 44 runs
 # all start at once, so that its three startup runs (rows near the end, about an hour of CPU each) are not
-# the tail; benches/chain.py lowers the priority of every other chain run below theirs and lets six simulate at once
+# the tail; benches/chain.py lowers the priority of every other chain run below theirs and lets as many simulate at
+# once as the machine has cores not taken by a startup run
 CHAIN_JOBS := 48
 signoff: extracted
 	@mkdir -p build; status=0; pids=""; \

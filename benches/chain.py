@@ -9,6 +9,7 @@
     python3 benches/chain.py trim         not built yet: fails with its reason
 """
 
+import contextlib
 import fcntl
 import hashlib
 import math
@@ -44,9 +45,10 @@ STARTUP_CEILING = 200e-12
 # the startup runs are the longest of CI (about an hour of CPU each) and start with the others (make signoff):
 # every other chain run yields to them, so that they are not the tail
 SHORT_RUN_NICE, STARTUP_NICE = 10, 0
-# at most this many short chain transients simulate at once, beside the three startup runs: with every run of
-# CI at once (35 on 8 cores) a 1.5 us run took 19 CPU minutes against 11 on a quiet machine
-SHORT_RUN_SLOTS = 6
+# short chain transients and startup runs together take at most the machine's cores: with every run of CI at once
+# (35 on 8 cores) a 1.5 us run took 19 CPU minutes against 11 on a quiet machine, and with six short runs beside
+# the startup runs the cores of the finished startup runs stood idle for the last half hour (design notes)
+RUN_CORES = os.cpu_count() or 8
 SLOT_WAIT_S = 5
 # reltol 1e-2 against 3e-3 moved the settling at tt by 0.012 us in 12 % less CPU time (design notes)
 STARTUP_TOLERANCES = ".options method=trap reltol=1e-2 trtol=20"
@@ -233,12 +235,39 @@ def run_key(text):
     return digest.hexdigest()[:24]
 
 
-def run_slot(store, slots=None):
-    """Hold one of the store's slots for short runs: a lock on an open file, kept until the file is closed."""
-    slots = slots or SHORT_RUN_SLOTS
+def startups_running(store):
+    """How many startup runs hold their lock in the store's slot folder now."""
+    held = 0
+    for path in sorted((store / "slots").glob("startup_*")):
+        with open(path, "a") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                held += 1
+    return held
+
+
+@contextlib.contextmanager
+def startup_hold(store, name):
+    """A startup run's lock for as long as it simulates, so that short runs leave its core to it."""
+    folder = store / "slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"startup_{name}", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+def run_slot(store, cores=None):
+    """Hold one of the store's slots for short runs: a lock on an open file, kept until the file is closed.
+
+    The slots are the cores less the startup runs simulating now, one at least, so that a short run starts
+    on the core of a startup run that has ended.
+    """
+    cores = cores or RUN_CORES
     folder = store / "slots"
     folder.mkdir(parents=True, exist_ok=True)
     while True:
+        slots = max(1, cores - startups_running(store))
         for index in range(slots):
             handle = open(folder / f"slot{index}", "w")
             try:
@@ -356,8 +385,9 @@ def startup():
     ]
     saves = ".save " + " ".join(f"v({node})" for node in STARTUP_NODES)
     ramp = f"vvdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
-    ngspice("startup", compose("startup", {"flo": STARTUP_LO, "code": UNTRIMMED_CODE}, body, saves, supply=ramp),
-            nice=STARTUP_NICE)
+    with startup_hold(STORE, setting("corner", "here")):
+        ngspice("startup", compose("startup", {"flo": STARTUP_LO, "code": UNTRIMMED_CODE}, body, saves, supply=ramp),
+                nice=STARTUP_NICE)
     table = measure.read_table(folder() / "startup.txt")
     times = {}
     for wave, node in zip(waves, STARTUP_NODES):

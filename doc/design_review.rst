@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - The stability bench passed a loop with no unity-gain crossing.
      - medium
-     - A loop with no crossing fails the bench with its reason, and each CMFB loop prints its low-frequency gain.
-     - tests/test_loops.py (test_phase_margin_fails_a_loop_that_never_crosses, test_low_frequency_gain) and the stability bench. The stability bench on the extracted core: low-frequency CMFB loop gain 26.7 dB at tt, 28.4 dB at slow_cold, 25.0 dB at fast_hot; worst phase margin 63.6, 81.5 and 57.4 deg.
+     - A loop with no crossing fails the bench with its reason, and each CMFB loop prints its low-frequency gain. A loop whose feedback is positive at low frequency fails too, and the gm stage is also probed in its differential mode (both gates cut, antiphase injection), since a cut of one gate mixes in the common-mode loop.
+     - tests/test_loops.py (test_phase_margin_fails_a_loop_that_never_crosses, test_low_frequency_gain, the two-net cut, the differential loop gain and the sign check) and the stability bench; a copy with the gm stage's feedback resistors crossed fails it with the differential loop's reason (25.4 dB at 180 deg at 1 kHz, signoff sim, tt, 2026-12-21), where the single-gate cuts read 186.6 deg. The stability bench on the extracted core: low-frequency CMFB loop gain 26.7 dB at tt, 28.4 dB at slow_cold, 25.0 dB at fast_hot; worst phase margin 63.6, 81.5 and 57.4 deg.
    * - R15
      - The switched nodes' common mode followed the code (0.39 to 0.47 V).
      - medium

@@ -207,7 +207,7 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
     holding, most, guard = [0], [0], threading.Lock()
 
     def one():
-        with chain.run_slot(tmp_path, slots=2):
+        with chain.run_slot(tmp_path, cores=2):
             with guard:
                 holding[0] += 1
                 most[0] = max(most[0], holding[0])
@@ -218,8 +218,46 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
     chain.side_by_side(*([one] * 5))
     assert most[0] == 2 and holding[0] == 0
     # every slot is free again
-    with chain.run_slot(tmp_path, slots=2), chain.run_slot(tmp_path, slots=2):
+    with chain.run_slot(tmp_path, cores=2), chain.run_slot(tmp_path, cores=2):
         pass
+
+
+def test_run_slots_leave_the_cores_of_running_startups(tmp_path, monkeypatch):
+    import threading
+    import time
+    monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    assert chain.startups_running(tmp_path) == 0
+    holding, most, guard = [0], [0], threading.Lock()
+
+    def one():
+        with chain.run_slot(tmp_path, cores=3):
+            with guard:
+                holding[0] += 1
+                most[0] = max(most[0], holding[0])
+            time.sleep(0.05)
+            with guard:
+                holding[0] -= 1
+
+    with chain.startup_hold(tmp_path, "tt"):
+        assert chain.startups_running(tmp_path) == 1
+        with chain.startup_hold(tmp_path, "slow_cold"):
+            assert chain.startups_running(tmp_path) == 2
+            chain.side_by_side(*([one] * 4))
+            assert most[0] == 1
+        most[0] = 0
+        chain.side_by_side(*([one] * 4))
+        assert most[0] == 2
+    assert chain.startups_running(tmp_path) == 0
+    most[0] = 0
+    chain.side_by_side(*([one] * 6))
+    assert most[0] == 3 and holding[0] == 0
+
+
+def test_run_slots_keep_one_when_startups_fill_the_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    with chain.startup_hold(tmp_path, "tt"), chain.startup_hold(tmp_path, "fast_hot"):
+        with chain.run_slot(tmp_path, cores=2):
+            pass
 
 
 def test_differential_loop_of_the_gm_stage_cuts_both_gates_at_their_feedback_resistors():

@@ -111,17 +111,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The gain budget did not add up.
      - high
      - A node-to-node budget from one chain run: the notch bench reads the pins, X, Y and the output at LO + 1 MHz and LO + 40 MHz.
-     - gain_typical, and the budget table in the README (notch bench, tt). gain_typical 11.31 dB at tt on the extracted core against 14.31 dB on the schematic core (passband bench); the budget table in the README (notch bench, fast_hot, code 12, extracted core) adds up to the chain's gain and rejection.
+     - gain_typical, and the budget table in the README (notch bench, tt). gain_typical 11.85 dB at tt on the extracted core of layout 4 against 14.31 dB on the schematic core (passband bench, clean-clone CI run of 5a47ee0); the budget table in the README (notch bench, tt, code 16, extracted core, the same run) adds up to the chain's gain and rejection.
    * - R19
      - The locked rows alone need about 315 CPU minutes.
      - high
      - KLU for the chain transients, a 200 ps ceiling for the startup run, R8's startup fault not built, confirm on a 0.5 us window; one store of chain transients shared by the benches, and every chain run started at once with the startup runs ahead.
-     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). The CPU time printed by .ci/run.
+     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine.
    * - R20
      - R_O lowers the bandstop's depth, so booking its gain to bpf_out alone overstates it.
      - medium
      - The bandstop bench drives the core with coupling, R_L, R_O, bpf_out and the LNA load, and signoff/bandstop.toml holds its depth as a row on the extracted core.
-     - notch_depth of signoff/bandstop.toml at every corner. 14.95 dB at tt, 14.78 dB at slow_cold, 14.43 dB at fast_hot against a limit of 13.4 dB, the schematic's worst corner (14.34 dB at fast_hot) less 0.94 dB (signoff run of signoff/bandstop.toml); the planted layout fault fails it.
+     - notch_depth of signoff/bandstop.toml at every corner. 15.23 dB at tt, 15.07 dB at slow_cold, 14.67 dB at fast_hot (layout 4) against a limit of 13.4 dB, the schematic's worst corner (14.34 dB at fast_hot) less 0.94 dB (signoff run of signoff/bandstop.toml, 2026-12-21); the planted layout fault fails it.
    * - R21
      - One capacitance fitted at two codes misses the notch by codes.
      - medium

@@ -200,14 +200,14 @@ def test_stimuli_share_the_passband_tones():
     assert 20 * numpy.log10(chain.leakage() / chain.small()) == pytest.approx(37.0, abs=0.01)
 
 
-def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
+def slot_holder(store, cores):
+    """A short run that holds a slot for 50 ms, and the counts of slots held now and at most."""
     import threading
     import time
-    monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
     holding, most, guard = [0], [0], threading.Lock()
 
     def one():
-        with chain.run_slot(tmp_path, cores=2):
+        with chain.run_slot(store, cores=cores):
             with guard:
                 holding[0] += 1
                 most[0] = max(most[0], holding[0])
@@ -215,6 +215,12 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
             with guard:
                 holding[0] -= 1
 
+    return one, holding, most
+
+
+def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    one, holding, most = slot_holder(tmp_path, 2)
     chain.side_by_side(*([one] * 5))
     assert most[0] == 2 and holding[0] == 0
     # every slot is free again
@@ -223,20 +229,9 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
 
 
 def test_run_slots_leave_the_cores_of_running_startups(tmp_path, monkeypatch):
-    import threading
-    import time
     monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
     assert chain.startups_running(tmp_path) == 0
-    holding, most, guard = [0], [0], threading.Lock()
-
-    def one():
-        with chain.run_slot(tmp_path, cores=3):
-            with guard:
-                holding[0] += 1
-                most[0] = max(most[0], holding[0])
-            time.sleep(0.05)
-            with guard:
-                holding[0] -= 1
+    one, holding, most = slot_holder(tmp_path, 3)
 
     with chain.startup_hold(tmp_path, "tt"):
         assert chain.startups_running(tmp_path) == 1

@@ -18,41 +18,40 @@ Every block is a hand-written SPICE subcircuit of 1.8 V devices, MIM capacitors 
 
 ## Results
 
-Figures from runs of 2026-12-20 and 2026-12-21; each names its bench and run, and whether the bandstop core in it was the schematic or the extracted layout. The clean-clone CI run of 2026-12-21 (commit 1222a9e) simulated the chain transients under a 20 ps ceiling with trtol 20; the present benches use trtol 7 under 100 ps, which moved the gain by -0.08 to +0.15 dB in plain runs of that CI's decks (7.61 dB at slow_cold and 9.67 dB at tt at 500 MHz; design notes, Step ceiling of the chain transients); the passband bench at tt and 400 MHz now reads 11.42 dB and 55.05 mW (signoff sim, 2026-12-21). The other blocks are always schematics. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure. The clean-clone CI run prints every locked row at every corner.
+Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs and add the gm stage's differential loop to the stability bench (its figures below from signoff sim on the final commit). No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
 
 | figure | specification | result | run, core |
 |---|---|---|---|
-| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 11.31 dB (open); 14.31 dB with the schematic core | passband, extracted; passband, schematic |
-| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 14.35 / 11.31 / 9.52 dB; slow_cold 12.99 / 9.62 / 7.68 dB (open); fast_hot 14.22 / 11.68 / 10.08 dB | passband, extracted, clean-clone CI run of 2026-12-20, commit bf2c1b1 |
-| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.5 dB tt, 41.8 dB slow_cold, 40.3 dB fast_hot | notch, extracted, clean-clone CI run of 2026-12-20, commit bf2c1b1 |
-| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.42 dB, 0.31 V tt; 0.40 dB, 0.25 V slow_cold; 0.81 dB, 0.31 V fast_hot | blocker, extracted, clean-clone CI run of 2026-12-21, commit 1222a9e |
-| power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 55.1 mW | passband, extracted |
-| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.52 dB (open) | passband, extracted |
-| rejection at LO + 40 MHz with the -3 dBm leakage, chain | at least 35 dB after trim | 39.6 to 40.1 dB at fast_hot codes 11 to 13; 42.4 to 43.0 dB at slow_cold codes 17 to 19; 43.8 dB at tt code 16 on the schematic core | notch (best-code windows), extracted; notch, schematic |
-| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 42.37 to 42.53 dB | notch, extracted, clean-clone CI run of 2026-12-21 |
-| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0 dB tt, 0.57 dB slow_cold, 0.24 dB fast_hot | confirm, extracted, clean-clone CI run of 2026-12-20, commit bf2c1b1 (the run of 2026-12-21 read the loss through the passband tones' spill and is void; the present bench reads 0.20 dB at tt, signoff sim, 2026-12-21; design notes, Confirm window with the passband tones) |
-| start-up settling after a 1 us supply ramp | at most 5 us | 0.86 us tt, 2.05 us slow_cold, 0.66 us fast_hot | startup, extracted, clean-clone CI run of 2026-12-21 |
-| worst phase margin, gm stage loops and four CMFB loops | at least 45 deg | 63.4 deg tt, 81.5 deg slow_cold, 57.2 deg fast_hot | stability, extracted, clean-clone CI run of 2026-12-20, commit bf2c1b1 |
+| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 11.85 dB (open); 14.31 dB with the schematic core | passband, extracted; passband, schematic (2026-12-20) |
+| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 14.93 / 11.85 / 10.05 dB; slow_cold 13.55 / 10.11 / 7.93 dB (open); fast_hot 14.39 / 11.78 / 9.98 dB | passband, extracted |
+| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.74 dB tt, 41.91 dB slow_cold, 40.09 dB fast_hot | notch, extracted |
+| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 42.59 to 42.81 dB | notch, extracted |
+| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.45 dB, 0.29 V tt; 0.44 dB, 0.25 V slow_cold; 0.76 dB, 0.31 V fast_hot | blocker, extracted |
+| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.20 dB tt, 0.59 dB slow_cold, 0.09 dB fast_hot | confirm, extracted |
+| power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 55.05 mW | passband, extracted |
+| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.62 dB (open) | passband, extracted |
+| start-up settling after a 1 us supply ramp | at most 5 us | 0.87 us tt, 0.87 us slow_cold, 0.65 us fast_hot | startup, extracted |
+| worst phase margin, gm stage loops (each gate, and both in differential mode) and four CMFB loops | at least 45 deg | 64.9 deg tt, 80.2 deg slow_cold, 58.7 deg fast_hot; gm stage differential 87.1 / 80.2 / 90.6 deg | stability, extracted, signoff sim on commit 6d9644c (the CI run read 64.9 / 81.3 / 58.7 deg without the differential loop) |
 | CMFB low-frequency loop gain | | 26.7 dB tt, 28.4 dB slow_cold, 25.0 dB fast_hot | stability, extracted |
-| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 1.8e-8 to 5.9e-6 | stability, extracted, clean-clone CI run of 2026-12-21 |
-| notch depth of the bandstop with its load, code 16 | at least 13.4 dB (signoff/bandstop.toml) | 14.95 dB tt, 14.78 dB slow_cold, 14.43 dB fast_hot | bandstop, extracted |
-| notch position, code 16 | LO + 40 MHz at the trimmed code | LO + 40.5 MHz tt, 37.9 MHz slow_cold, 43.8 MHz fast_hot | bandstop, extracted |
-| switched-node common mode against vsw, codes 0, 16, 31 | within 15 mV | 4.0 mV tt, 10.0 mV slow_cold, 2.0 mV fast_hot | bandstop, extracted |
-| noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.08 dB | noise, gm stage with stand-ins of the other sections |
+| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 2.4e-8 tt, 6.4e-8 slow_cold, 0.057 fast_hot | stability, extracted |
+| notch depth of the bandstop with its load, code 16 | at least 13.4 dB (signoff/bandstop.toml) | 15.23 dB tt, 15.07 dB slow_cold, 14.67 dB fast_hot | bandstop, extracted, signoff run of signoff/bandstop.toml on layout 4, 2026-12-21 |
+| notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.52 MHz and 1.80 dB tt, 37.97 MHz and 2.17 dB slow_cold, 43.88 MHz and 1.85 dB fast_hot | bandstop, extracted, the same run |
+| switched-node common mode against vsw, codes 0, 16, 31 | within 15 mV | 4.0 mV tt, 10.0 mV slow_cold, 2.0 mV fast_hot | bandstop, extracted, first drawn core (2026-12-20) |
+| noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.08 dB tt, 3.41 dB slow_cold, 2.96 dB fast_hot | noise, gm stage with stand-ins of the other sections |
 
-Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, fast_hot, code 12, extracted core; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):
+Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, code 16, extracted core, clean-clone CI run of commit 5a47ee0; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):
 
 | section | gain at LO + 1 MHz | rejection at LO + 40 MHz |
 |---|---|---|
-| source to pins (match and bpf_in) | -0.98 dB | 16.8 dB |
-| gm_stage, pins to X | 17.03 dB | -3.0 dB |
-| bandstop with coupling and R_L, X to Y | -3.47 dB | 14.2 dB |
-| R_O and bpf_out, Y to output | -1.56 dB | 11.9 dB |
-| chain | 11.03 dB (under the leakage) | 39.9 dB |
+| source to pins (match and bpf_in) | -0.83 dB | 17.9 dB |
+| gm_stage, pins to X | 17.01 dB | -4.1 dB |
+| bandstop with coupling and R_L, X to Y | -2.95 dB | 15.8 dB |
+| R_O and bpf_out, Y to output | -1.84 dB | 13.1 dB |
+| chain | 11.39 dB (under the leakage) | 42.7 dB |
 
 Best code on the transistors (`make best-code`, extracted core; Best code on transistors, in doc/): LO + 40 MHz lies at code 25.2 at slow_cold 85 C and at code 6.6 at fast_hot -40 C, 5.8 and 6.6 codes from the ends, at 0.81 to 1.27 MHz a code (bandstop bench). The chain's windows gave 42.4 to 43.0 dB at slow_cold (codes 17 to 19) and 39.6 to 40.1 dB at fast_hot (codes 11 to 13), both still rising at the upper edge; the windows at tt and the temperature extremes ran past their time-out, and the compression at a best code was not reached.
 
-The drawn core: signoff/bandstop.toml gives zero DRC errors and an LVS match (signoff run, 2026-12-20); 1683 x 150 um.
+The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 5a47ee0); 1683 x 140 um.
 
 
 ## Running

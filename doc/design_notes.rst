@@ -217,7 +217,7 @@ Source lines of the gm groups
         - 7
         - 11.85 dB (passband bench, tt, 400 MHz, 2026-12-21); 7.93 dB at slow_cold, 500 MHz
 
-   Layout 1 is the reading that every unit of a group sits at the same voltages, so that the lines carry no signal current. Magic and the match of signoff extract accept it, and layout/merge.py --units folds the units' copies back into one a group (their nets renamed to the first copy's, the wiring capacitors summed, 488 devices as before). signoff refuses that netlist: it is no extraction of a schematic of single units (444 pfet_01v8 there, 52 in the netlist, parallel ones as one). Unfolded it holds 1272 devices against 488, and its passband run at tt was stopped unfinished after 1394 CPU seconds, already 16 % over the about 20 CPU minutes of a whole run of the first drawn core (Run cost with the extracted core); its whole run was not timed. It is kept on the branch source-fix-units. Layouts 2 to 4 keep the schematic's groups: the lines are needed, and met3 lines couple about 0.08 fF/um to a neighbour 0.5 um away. Layout 4 is kept: its lines put about 65 fF less than those before on the base group's sp, none of it to a sink line or an opposite source node. Layout 4 passes DRC and LVS and its notch_depth row reads 15.23, 15.07 and 14.67 dB at tt, slow_cold and fast_hot, with the notch at LO + 40.52, 37.97 and 43.88 MHz at code 16 and a loss of 1.80 dB at LO + 2 MHz at tt against 2.23 dB; the layout fault is caught (signoff/bandstop.toml, SIGNOFF PASS, 2026-12-21). In the chain it gives 11.85 dB at tt and 400 MHz against 11.42 dB with layout 3's source lines and the same step control, and 7.93 dB at slow_cold and 500 MHz against 7.61 dB (passband bench, signoff sim, 2026-12-21), and 0.76 dB of compression at fast_hot, code 16 (blocker bench). It is the drawn core from this commit on; both gain rows still miss, by 0.15 and 0.07 dB (clean-clone CI run of 5a47ee0: 11.85 dB at tt, 7.93 dB at slow_cold and 500 MHz). In that run the ring-down at fast_hot reads 0.057, against 5.9e-6 on the first core (stability bench), inside the 0.5 allowed; its cause was not looked into.
+   Layout 1 is the reading that every unit of a group sits at the same voltages, so that the lines carry no signal current. Magic and the match of signoff extract accept it, and layout/merge.py --units folds the units' copies back into one a group (their nets renamed to the first copy's, the wiring capacitors summed, 488 devices as before). signoff refuses that netlist: it is no extraction of a schematic of single units (444 pfet_01v8 there, 52 in the netlist, parallel ones as one). Unfolded it holds 1272 devices against 488, and its passband run at tt was stopped unfinished after 1394 CPU seconds, already 16 % over the about 20 CPU minutes of a whole run of the first drawn core (Run cost with the extracted core); its whole run was not timed. It is kept on the branch source-fix-units. Layouts 2 to 4 keep the schematic's groups: the lines are needed, and met3 lines couple about 0.08 fF/um to a neighbour 0.5 um away. Layout 4 is kept: its lines put about 65 fF less than those before on the base group's sp, none of it to a sink line or an opposite source node. Layout 4 passes DRC and LVS and its notch_depth row reads 15.23, 15.07 and 14.67 dB at tt, slow_cold and fast_hot, with the notch at LO + 40.52, 37.97 and 43.88 MHz at code 16 and a loss of 1.80 dB at LO + 2 MHz at tt against 2.23 dB; the layout fault is caught (signoff/bandstop.toml, SIGNOFF PASS, 2026-12-21). In the chain it gives 11.85 dB at tt and 400 MHz against 11.42 dB with layout 3's source lines and the same step control, and 7.93 dB at slow_cold and 500 MHz against 7.61 dB (passband bench, signoff sim, 2026-12-21), and 0.76 dB of compression at fast_hot, code 16 (blocker bench); at fast_hot's best code, 15, it reads 1.02 dB with the same swing at X (Best code on transistors, Layout 4), over the compression row's 1 dB. It is the drawn core from this commit on; both gain rows still miss, by 0.15 and 0.07 dB (clean-clone CI run of 5a47ee0: 11.85 dB at tt, 7.93 dB at slow_cold and 500 MHz). In that run the ring-down at fast_hot reads 0.057, against 5.9e-6 on the first core (stability bench), inside the 0.5 allowed; its cause was not looked into.
 
    Two more attempts at the gain, in copies (passband bench at tt and 400 MHz, signoff sim, 2026-12-21): the gm stage's feedback resistors 4 % longer (l=9.4 um) gave 11.90 dB against 11.85, because the load at X, not R_F, sets the gm stage's gain there, and 0.82 dB of compression at fast_hot against 0.76; not kept. Layout 4's extraction with every capacitor from a gm source node (sp, sn) to vss removed, most of it the input islands' wells, which carry the body on the source, gave 12.48 dB. That is the gain that input pairs with their body on vdd would give, at the cost of tail headroom: in .op of the schematic gm cell at slow_cold (ss, 1.7 V, -40 C, code 16) the base group's tail keeps 0.26 V across it against 0.30 V, 0.48 against 0.55 V at tt. Drawing it means wells on vdd for the islands and new source contacts; it is the next attempt on the open list.
 
@@ -342,7 +342,7 @@ Run cost with the extracted core
         - 3
         - 3 s
 
-   Startup tolerances, 2026-12-21: the startup deck of the clean-clone CI run of 1222a9e at tt, run in plain ngspice with signoff's start-up file, three copies side by side on a machine with three to five other runs: reltol 3e-3 (as in CI) 2717 CPU seconds, 168201 time points, worst node 0.864 us; a 1 ns ceiling in place of 200 ps 2737 s, the same figures (the ceiling does not bind: the clock edges set the steps); reltol 1e-2 2381 s, 142986 points, worst node 0.876 us (xc_p; vcm 0.568 against 0.560 us). The startup run now uses reltol 1e-2: 12 % less CPU time for 0.012 us, a tenth of the row's margin being 0.41 us. In the clean-clone CI run of 5a47ee0 (layout 4 and reltol 1e-2 together) the startup bench read 0.87 us at tt, 0.87 us at slow_cold and 0.65 us at fast_hot, against 0.86, 2.05 and 0.66 us in the run of 1222a9e (first drawn core, reltol 3e-3); at slow_cold the switched nodes now settle at 0.87 us against 2.05 us, in 150967 time points against 170492. Which of the two changes moved the slow_cold figure is not separated here: SLOW_COLD_TRIAL
+   Startup tolerances, 2026-12-21: the startup deck of the clean-clone CI run of 1222a9e at tt, run in plain ngspice with signoff's start-up file, three copies side by side on a machine with three to five other runs: reltol 3e-3 (as in CI) 2717 CPU seconds, 168201 time points, worst node 0.864 us; a 1 ns ceiling in place of 200 ps 2737 s, the same figures (the ceiling does not bind: the clock edges set the steps); reltol 1e-2 2381 s, 142986 points, worst node 0.876 us (xc_p; vcm 0.568 against 0.560 us). The startup run now uses reltol 1e-2: 12 % less CPU time for 0.012 us, a tenth of the row's margin being 0.41 us. In the clean-clone CI run of 5a47ee0 (layout 4 and reltol 1e-2 together) the startup bench read 0.87 us at tt, 0.87 us at slow_cold and 0.65 us at fast_hot, against 0.86, 2.05 and 0.66 us in the run of 1222a9e (first drawn core, reltol 3e-3); at slow_cold the switched nodes now settle at 0.87 us against 2.05 us, in 150967 time points against 170492. Which of the two changes moved the slow_cold figure is not separated here: the CI run's slow_cold deck at reltol 3e-3 was started in plain ngspice with the same start-up file, but had not finished when the session ended.
 
    The levers kept: KLU for every chain transient (23 % less CPU time, same figures, notch bench at tt), a 200 ps ceiling for the startup run (54 % less, settling moved by at most 0.02 us at tt), the two runs of the blocker bench and the three of the confirm bench side by side in one bench, and the two configurations of signoff/ run at once by ``make signoff``, so that the drawn core's runs overlap the chain's. The last two change no figure and move only wall time. The 20 ps ceiling of the chain transients stays (design review, R19).
 

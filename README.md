@@ -49,7 +49,7 @@ Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, c
 | R_O and bpf_out, Y to output | -1.84 dB | 13.1 dB |
 | chain | 11.39 dB (under the leakage) | 42.7 dB |
 
-Best code on the transistors (`make best-code`, extracted core; Best code on transistors, in doc/): LO + 40 MHz lies at code 25.2 at slow_cold 85 C and at code 6.6 at fast_hot -40 C, 5.8 and 6.6 codes from the ends, at 0.81 to 1.27 MHz a code (bandstop bench). The chain's windows gave 42.4 to 43.0 dB at slow_cold (codes 17 to 19) and 39.6 to 40.1 dB at fast_hot (codes 11 to 13), both still rising at the upper edge; the windows at tt and the temperature extremes ran past their time-out, and the compression at a best code was not reached.
+Best code on the transistors (`make best-code`, extracted core of layout 4, 2026-12-21; Best code on transistors, in doc/): with the -3 dBm leakage the chain's best code is 17 at tt (42.94 dB), 20 at slow_cold (43.08 dB, 0.47 dB of compression), 15 at fast_hot (40.11 dB, 1.02 dB of compression, over the compression row's 1 dB) and 27 at slow_cold 85 C (38.37 dB, 0.72 dB; 4 codes from the end). The window at fast_hot -40 C, the blocker bench at tt and the crossed corners were not finished. On the first drawn core the bandstop bench put LO + 40 MHz at code 25.2 at slow_cold 85 C and 6.6 at fast_hot -40 C, at 0.81 to 1.27 MHz a code.
 
 The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 5a47ee0); 1683 x 140 um.
 

@@ -172,7 +172,7 @@ Switched-node wiring of the drawn core
    Layout 1 as first drawn put the outer yp lines 1.3 um from the C_n rows and failed capm.11, capm.2b_a and cap2m.11 (LVS matched); its figures above are from that layout. The rows now keep 2 um from the outer lines, and layouts 2 and 3 pass DRC and LVS (signoff/bandstop.toml, drc and lvs). The wiring between switched nodes and to vss is not what costs the gain: in copies of the bandstop bench's deck at tt with the first core's extraction, removing every capacitor from a switched node to vss moved the loss from 2.23 to 2.20 dB, and removing every capacitor between switched nodes to 2.26 dB (plain ngspice with signoff's start-up settings, 2026-12-21). Layout 3 is kept: its switched-node wiring other than to Y is about half the first core's, its notch is as deep and the gain is unchanged; it adds 93 fF from yp to vss. Its notch_depth row reads 14.98, 14.80 and 14.46 dB at tt, slow_cold and fast_hot, and the layout fault (xcp strap under the C_n array, its patch moved to the new lines) brings it to 13.25, 13.17 and 12.86 dB, so the row still fails it (signoff/bandstop.toml, drc, lvs, spec and faults, 2026-12-21).
 
 Source-node wiring of the gm cells
-   In the same copies of the bandstop bench's deck, the first core's extraction with no wiring capacitance lost 0.85 dB at LO + 2 MHz (notch at LO + 42.9 MHz, 14.81 dB), with every capacitor on the gm units' source nodes (sp and sn of each group) removed 1.22 dB, with only their capacitance to vss kept 1.43 dB, with only that capacitance removed 1.96 dB, against 2.23 dB with all of it. The chain with that extraction and no capacitors on sp and sn gives 13.10 dB at tt and 400 MHz (passband bench, 2026-12-21). Each group's sp and sn join its units on a met2 line of the group band, as long as the row (about 465 um) and 0.5 um from the next line: the sink and tail lines, the other groups' lines and the other side's line. With the islands' wells (body on source, about 3.7 fF a unit to the substrate) and the tails' vdd stripes, the base group's sp carries 295 fF in layout 3, 89 fF of it to vss, 79 fF to sink and tail lines, 56 fF to the other groups' sp lines, 39 fF to vdd and 22 fF to sn lines; group 0's sp carries 112 fF, 96 fF of it from the lines. The schematic has only the devices' own capacitance there. The attempts on that wiring are in Source lines of the gm groups.
+   In the same copies of the bandstop bench's deck, the first core's extraction with no wiring capacitance lost 0.85 dB at LO + 2 MHz (notch at LO + 42.9 MHz, 14.81 dB), with every capacitor on the gm units' source nodes (sp and sn of each group) removed 1.22 dB, with only their capacitance to vss kept 1.43 dB, with only that capacitance removed 1.96 dB, against 2.23 dB with all of it. The chain with that extraction and no capacitors on sp and sn gives 13.10 dB at tt and 400 MHz (passband bench, 2026-12-21). Each group's sp and sn join its units on a met2 line of the group band, as long as the row (about 465 um) and 0.5 um from the next line: the sink and tail lines, the other groups' lines and the other side's line. With the islands' wells (body on source, about 1.0 fF a unit to the substrate, as the extraction of layout 5 shows) and the tails' vdd stripes, the base group's sp carries 295 fF in layout 3, 89 fF of it to vss, 79 fF to sink and tail lines, 56 fF to the other groups' sp lines, 39 fF to vdd and 22 fF to sn lines; group 0's sp carries 112 fF, 96 fF of it from the lines. The schematic has only the devices' own capacitance there. The attempts on that wiring are in Source lines of the gm groups.
 
 Source lines of the gm groups
    Four layouts of the source-node wiring, each from layout 3 of the switched-node wiring. Capacitance from the extraction of the i cell of the p side (the other cells the same), fF: the base group's sp and sn and group 4's sp (on together at code 16, so the lines between them carry little current), group 0's sp; the switched nodes are 594 to 615 fF each in every layout, 56 to 62 fF of it to vss and 461 to 483 fF to Y, as in layout 3. Extractions of 2026-12-21.
@@ -219,7 +219,7 @@ Source lines of the gm groups
 
    Layout 1 is the reading that every unit of a group sits at the same voltages, so that the lines carry no signal current. Magic and the match of signoff extract accept it, and layout/merge.py --units folds the units' copies back into one a group (their nets renamed to the first copy's, the wiring capacitors summed, 488 devices as before). signoff refuses that netlist: it is no extraction of a schematic of single units (444 pfet_01v8 there, 52 in the netlist, parallel ones as one). Unfolded it holds 1272 devices against 488, and its passband run at tt was stopped unfinished after 1394 CPU seconds, already 16 % over the about 20 CPU minutes of a whole run of the first drawn core (Run cost with the extracted core); its whole run was not timed. It is kept on the branch source-fix-units. Layouts 2 to 4 keep the schematic's groups: the lines are needed, and met3 lines couple about 0.08 fF/um to a neighbour 0.5 um away. Layout 4 is kept: its lines put about 65 fF less than those before on the base group's sp, none of it to a sink line or an opposite source node. Layout 4 passes DRC and LVS and its notch_depth row reads 15.23, 15.07 and 14.67 dB at tt, slow_cold and fast_hot, with the notch at LO + 40.52, 37.97 and 43.88 MHz at code 16 and a loss of 1.80 dB at LO + 2 MHz at tt against 2.23 dB; the layout fault is caught (signoff/bandstop.toml, SIGNOFF PASS, 2026-12-21). In the chain it gives 11.85 dB at tt and 400 MHz against 11.42 dB with layout 3's source lines and the same step control, and 7.93 dB at slow_cold and 500 MHz against 7.61 dB (passband bench, signoff sim, 2026-12-21), and 0.76 dB of compression at fast_hot, code 16 (blocker bench); at fast_hot's best code, 15, it reads 1.02 dB with the same swing at X (Best code on transistors, Layout 4), over the compression row's 1 dB. It is the drawn core from this commit on; both gain rows still miss, by 0.15 and 0.07 dB (clean-clone CI run of 5a47ee0: 11.85 dB at tt, 7.93 dB at slow_cold and 500 MHz). In that run the ring-down at fast_hot reads 0.057, against 5.9e-6 on the first core (stability bench), inside the 0.5 allowed; its cause was not looked into.
 
-   Two more attempts at the gain, in copies (passband bench at tt and 400 MHz, signoff sim, 2026-12-21): the gm stage's feedback resistors 4 % longer (l=9.4 um) gave 11.90 dB against 11.85, because the load at X, not R_F, sets the gm stage's gain there, and 0.82 dB of compression at fast_hot against 0.76; not kept. Layout 4's extraction with every capacitor from a gm source node (sp, sn) to vss removed, most of it the input islands' wells, which carry the body on the source, gave 12.48 dB. That is the gain that input pairs with their body on vdd would give, at the cost of tail headroom: in .op of the schematic gm cell at slow_cold (ss, 1.7 V, -40 C, code 16) the base group's tail keeps 0.26 V across it against 0.30 V, 0.48 against 0.55 V at tt. Drawing it means wells on vdd for the islands and new source contacts; it is the next attempt on the open list.
+   Two more attempts at the gain, in copies (passband bench at tt and 400 MHz, signoff sim, 2026-12-21): the gm stage's feedback resistors 4 % longer (l=9.4 um) gave 11.90 dB against 11.85, because the load at X, not R_F, sets the gm stage's gain there, and 0.82 dB of compression at fast_hot against 0.76; not kept. Layout 4's extraction with every capacitor from a gm source node (sp, sn) to vss removed gave 12.48 dB. Input pairs with their body on vdd were tried for it (layout 5, branch body-vdd, not merged): the two islands of a unit share one well with an n-tap column on vdd, DRC and LVS pass, but the islands' wells carry only about 1.0 fF a unit (24 fF of the base group's 92 fF to vss), about half of what left vss moved to vdd (base sp 211 fF against 228 fF), and with the body on vdd each unit's G drops by gm/(gm + gmb): the notch moved 1.4 MHz towards the LO at tt and 2.2 MHz at slow_cold, and the loss at LO + 2 MHz rose from 1.80 to 2.12 dB at tt (bandstop bench, extracted, 2026-12-21). Not kept; the chain was not run on it. The rest of the capacitance to vss is the source lines' own, so the 12.48 dB is not reached by the wells alone.
 
 Slow common mode at start-up
    The startup bench gave 8.05 us at slow_cold, the whole run, against 5 us (extracted core, 2026-12-20): vcm swung from 1.02 V to 0.03 V and the switched nodes from 0.92 V to 0.22 V in the 8 us after the ramp. vcm came from a 65 kohm divider tap that also set vsw, and R_L ties Y to it, so a common-mode step on the switched nodes reached Y through C_n, moved vcm and with it the CMFB reference vsw, which moved the switched nodes again: a loop of gain near one between about 30 and 270 kHz. vsw now has a chain of its own that nothing loads, and vcm comes from the same chain ten times in parallel (about 6 kohm), so Y and vcm settle through R_L and C_n with a time constant near 0.4 us (gmbias bench: vcm 0.45 V and vsw 0.544 V at tt, 0.128 mW). The CI run's startup deck at slow_cold, run again in plain ngspice with the same start-up file (extracted core, 2026-12-21), now settles every node within 2.05 us: vcm 0.59 us, X 0.02 us, the switched nodes 2.05 us, xc_p 1.12 us and the output 0.68 us. tt and fast_hot are judged by the CI run.

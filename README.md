@@ -36,7 +36,7 @@ Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a 
 | ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 2.4e-8 tt, 6.4e-8 slow_cold, 0.057 fast_hot | stability, extracted |
 | notch depth of the bandstop with its load, code 16 | at least 13.4 dB (signoff/bandstop.toml) | 15.23 dB tt, 15.07 dB slow_cold, 14.67 dB fast_hot | bandstop, extracted, signoff run of signoff/bandstop.toml on layout 4, 2026-12-21 |
 | notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.52 MHz and 1.80 dB tt, 37.97 MHz and 2.17 dB slow_cold, 43.88 MHz and 1.85 dB fast_hot | bandstop, extracted, the same run |
-| switched-node common mode against vsw, codes 0, 16, 31 | within 15 mV | 4.0 mV tt, 10.0 mV slow_cold, 2.0 mV fast_hot | bandstop bench (signoff run of signoff/bandstop.toml), extracted first drawn core, 2026-12-20; not read out for layout 4 |
+| switched-node common mode against vsw, worst of codes 0, 16, 31 | within 15 mV | 3.99 mV tt, 10.00 mV slow_cold, 1.95 mV fast_hot | bandstop bench, extracted layout 4, clean-clone CI run of commit 5a47ee0 (signoff/bandstop.toml) |
 | noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.08 dB tt, 3.41 dB slow_cold, 2.96 dB fast_hot | noise, gm stage with stand-ins of the other sections |
 
 Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, code 16, extracted core, clean-clone CI run of commit 5a47ee0; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):

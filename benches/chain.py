@@ -52,7 +52,10 @@ RUN_CORES = os.cpu_count() or 8
 SLOT_WAIT_S = 5
 # reltol 1e-2 against 3e-3 moved the settling at tt by 0.012 us in 12 % less CPU time (design notes)
 STARTUP_TOLERANCES = ".options method=trap reltol=1e-2 trtol=20"
-SETTLE, STOP = 0.5e-6, 1.5e-6
+# settling before each window: the notch run read the same gain and rejection after 0.4 us as after 0.5 us to
+# 0.03 dB at tt, slow_cold and fast_hot, and slow_cold's gain 0.05 dB high after 0.3 us (design notes)
+SETTLE = 0.4e-6
+STOP = SETTLE + 1e-6
 TRAN_STEP, TRAN_CEILING = 20e-12, 100e-12
 CONFIRM_WINDOW = 0.5e-6
 # inner nets read by the benches

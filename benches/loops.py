@@ -2,7 +2,6 @@
 a differential loop, and the phase margin of the result."""
 
 import math
-import re
 
 import numpy
 

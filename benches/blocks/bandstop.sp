@@ -53,11 +53,16 @@ bxn sxn 0 v = 0.9 - tones(time)
 rxp sxp xp 80
 rxn sxn xn 80
 
+* step control of the chain transients: against a 20 ps ceiling at default tolerances the notch at tt moved
+* by 0.03 MHz and its depth by 0.02 dB in about a third of the time (design notes)
+.options method=trap reltol=3e-3 trtol=7
+.options klu
+
 .control
 set num_threads=1
 
 save v(yp) v(yn) v(xp) v(xn) v(xbs.p0) v(vsw)
-tran 20p 0.8u 0.3u 20p
+tran 20p 0.8u 0.3u 100p
 linearize v(yp) v(yn) v(xp) v(xn)
 let t = time
 let y = v(yp) - v(yn)

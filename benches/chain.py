@@ -50,6 +50,10 @@ SHORT_RUN_NICE, STARTUP_NICE = 10, 0
 # the startup runs the cores of the finished startup runs stood idle for the last half hour (design notes)
 RUN_CORES = os.cpu_count() or 8
 SLOT_WAIT_S = 5
+# a new store's slots open this long after its first request, so that the startup runs, which signoff starts
+# with the rest, hold their locks first: in the clean-clone CI run of 7a4a47c eight short runs took slots
+# before the three startup runs had theirs
+STARTUP_GRACE_S = 20
 # reltol 1e-2 against 3e-3 moved the settling at tt by 0.012 us in 12 % less CPU time (design notes)
 STARTUP_TOLERANCES = ".options method=trap reltol=1e-2 trtol=20"
 # settling before each window: the notch run read the same gain and rejection after 0.4 us as after 0.5 us to
@@ -264,11 +268,15 @@ def run_slot(store, cores=None):
     """Hold one of the store's slots for short runs: a lock on an open file, kept until the file is closed.
 
     The slots are the cores less the startup runs simulating now, one at least, so that a short run starts
-    on the core of a startup run that has ended.
+    on the core of a startup run that has ended. They open STARTUP_GRACE_S after the store's first request.
     """
     cores = cores or RUN_CORES
     folder = store / "slots"
     folder.mkdir(parents=True, exist_ok=True)
+    opened = folder / "opened"
+    with contextlib.suppress(FileExistsError):
+        opened.touch(exist_ok=False)
+    time.sleep(max(0.0, STARTUP_GRACE_S - (time.time() - opened.stat().st_mtime)))
     while True:
         slots = max(1, cores - startups_running(store))
         for index in range(slots):

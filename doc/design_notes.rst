@@ -364,12 +364,14 @@ CI over its time limit again
 
    - A 0.3 us run of the notch deck at tt: 12009 time points for 120 LO periods, about 100 a period, four Newton iterations a point; device load 67 % of the time, factoring 17 %. The clock edges of the four buffer chains set the steps, as in the startup run.
    - Settling: the notch deck at tt, slow_cold and fast_hot and the passband deck at slow_cold and 500 MHz, saved from 0.2 us and read over 1 us windows that start at 0.25, 0.3, 0.4 and 0.5 us. Against 0.5 us, a 0.4 us start moved every gain and rejection by at most 0.03 dB (fast_hot's gain wanders by that much with the window's start); a 0.3 us start read slow_cold's gain 0.05 dB and its rejection 0.05 dB high. The chain transients now settle 0.4 us, so a run covers 1.4 us and a confirm run 0.9 us: 7 % and 10 % less.
-   - Wiring capacitors under 0.1 fF: 946 of the 2446 in Magic's netlist, 36 fF of its 19300 fF, none to vss. Left out by layout/merge.py: 8 % less CPU time; the notch run at tt moved by 0.005 dB and the confirm loss at tt from 0.198 to 0.197 dB.
+   - Wiring capacitors under 0.1 fF: 946 of the 2446 in Magic's netlist, 36 fF of its 19300 fF, none to vss. Left out by layout/merge.py, the notch run at tt took 8 % less CPU time and moved by 0.005 dB, and the confirm loss at tt from 0.198 to 0.197 dB. The clean-clone CI run of commit 7a4a47c, which had them left out, then failed three passband runs (slow_cold at 500 MHz, fast_hot at 400 and 500 MHz) with ngspice's 'timestep too small' at 59 ns on vvdd (the slow_cold deck was rerun from the CI's own files: it fails with the capacitors left out, at either start of the saved window, and runs on with them in), and its startup bench read 2.89 us at tt, on the switched nodes, against 0.87 us. Likely cause, not checked net by net: with the small couplings gone, some nets keep too little capacitance for the trapezoidal steps. Fix: the merge keeps every capacitor again (commit after 7a4a47c); the rows that those three runs feed stayed open only because gain was already on the pending list, so that run's figures are not used.
    - Without any coupling capacitor the notch deck took 29 % less time; not kept, since that drops real coupling.
    - reltol 5e-3 (with the capacitors above left out): 13 % less time alone; the gain at tt moved by 0.03 dB, the rejection by 0.05 dB and the compression by 0.01 dB, but the confirm loss at tt by 0.08 dB (0.278 against 0.198 dB, code 15 alone by 0.17 dB), more than a tenth of its 0.3 dB margin, so it was not kept. reltol 1e-2 read the gain 1.5 dB low. Gear of order 2 took about 40 % longer.
    - The startup run: ceilings of 200 ps, 500 ps and 1 ns gave 142986, 141952 and 141952 time points and the same settling (0.872 us at tt); reltol 2e-2, and trtol 50 at reltol 1e-2 and 5e-2, had not finished after 40 minutes, when the present settings had taken 35. No tolerance of the startup run is changed.
-   - The bandstop bench (signoff/bandstop.toml, three corners and three more for its layout fault) took 693 CPU s at tt with its 20 ps ceiling at ngspice's default tolerances; with the chain's step control (trtol 7 under a 100 ps ceiling, reltol 3e-3, KLU) about a third of the wall time in the same batch, with the notch moved from LO + 40.527 to 40.501 MHz, its depth from 15.231 to 15.251 dB and the loss from 1.797 to 1.793 dB. It now uses that step control.
+   - The bandstop bench (signoff/bandstop.toml, three corners and three more for its layout fault) took 693 CPU s at tt with its 20 ps ceiling at ngspice's default tolerances; with the chain's step control (trtol 7 under a 100 ps ceiling, reltol 3e-3, KLU) about a third of the wall time in the same batch (both runs with the capacitors under 0.1 fF left out, below), with the notch moved from LO + 40.527 to 40.501 MHz, its depth from 15.231 to 15.251 dB and the loss from 1.797 to 1.793 dB. It now uses that step control.
    - Eight runs of the 0.3 us deck side by side took 160 s each against 119 s alone: 1.35 times as long.
+
+   The clean-clone CI run of commit 7a4a47c (``.ci/run`` in a fresh clone, HOME empty, 2026-12-21, 17:24 to 18:58) was green and took 93.8 minutes of wall time and 551.5 CPU minutes on 8 cores: the drawn core's configuration SIGNOFF PASS (spec 316 s, layout fault 340 s), the chain's spec check 4805 s and its planted power fault 766 s after it. For its first 40 minutes eight best-code runs at nice 19 shared the machine; they were then stopped until its last 15 minutes. Eight short runs took slots before the three startup runs held their locks, so eleven chain runs shared the 8 cores at first; a new store's slots now open 20 s after its first request (STARTUP_GRACE_S in benches/chain.py, with a test), so that the startup runs hold theirs first. The slow_cold startup run ended after about 78 minutes and was the longest; the last short runs ended some minutes before it. The commit after it, which keeps every capacitor and adds the grace, had not finished a whole CI run when this session ended, and the chain figures of the run of 7a4a47c are not used, because of the capacitors above.
 
 Confirm window with the passband tones
    For the clean-clone CI run of commit 1222a9e the confirm bench took its centre code from the notch run and gave its neighbours the same three passband tones, read on its 0.5 us window. LO + 1 and LO + 3 MHz are not on that window's 2 MHz grid, and their spill into the LO + 40 MHz bin moved the loss at code 16 to 0.29 dB at tt and 0 dB at fast_hot, against 0 and 0.24 dB with the leakage alone (confirm bench, extracted core, CI runs of 1222a9e and bf2c1b1). The confirm bench runs its three codes with the leakage alone again; the 0.29 / 0.58 / 0 dB of that run are void. With the present step control (trtol 7, 100 ps) and the leakage alone it reads 0.20 dB at tt (codes 15 to 17 at -31.18, -31.54 and -31.74 dB; signoff sim, extracted core, 2026-12-21), so the loss moves by about 0.2 dB with the step control too.

@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The locked rows alone need about 315 CPU minutes.
      - high
      - KLU for the chain transients, a 200 ps ceiling for the startup run, R8's startup fault not built, confirm on a 0.5 us window; one store of chain transients shared by the benches, and every chain run started at once with the startup runs ahead.
-     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine.
+     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine. Chain transients settling 0.4 us (7 % less, figures within 0.03 dB) and the bandstop bench on the chain's step control (about a third of the time, depth within 0.02 dB): 93.8 minutes and 551.5 CPU minutes for commit 7a4a47c, which also left out wiring capacitors under 0.1 fF and so failed three passband runs; they are kept again (design notes, CI over its time limit again). reltol 5e-3 moved the confirm loss by 0.08 dB and looser startup tolerances gave no saving, so neither is used.
    * - R20
      - R_O lowers the bandstop's depth, so booking its gain to bpf_out alone overstates it.
      - medium

@@ -4,8 +4,7 @@ Magic writes one device a gate finger, resistor strip or MIM unit, so the drawn 
 devices where its schematic holds about two hundred, and a chain transient would take several times as long. Copies
 on the same nets with the same sizes are one device with m in ngspice (currents, charges and junctions scale with m),
 so folding them changes no figure. Resistors are cheap to simulate and are left as drawn. Dummies with every terminal on one net are left out. A FET's drain and source may come in either order; junction areas are averaged
-over the copies, which keeps their sum. Wiring capacitors under 0.1 fF are left out: on the drawn bandstop they are 946
-of 2446 and hold 36 of its 19300 fF, and leaving them out moved the notch run at tt by 0.005 dB in 8 % less CPU time.
+over the copies, which keeps their sum.
 
     python3 layout/merge.py IN.spice OUT.spice
 """
@@ -17,8 +16,6 @@ from pathlib import Path
 JUNCTIONS = ("ad", "as", "pd", "ps")
 # poly resistors stay as drawn: ngspice drops m on the kit's fixed-width res_high_po subcircuits in some decks
 FOLDED = re.compile(r"^sky130_fd_pr__(?:[np]fet_\w+|cap_mim_m3_[12])$")
-# wiring capacitors below this are left out (module docstring)
-CAPACITOR_FLOOR = 0.1e-15
 
 
 class NetlistError(ValueError):
@@ -68,20 +65,10 @@ def key_of(nodes, model, values):
     return (model, *nodes, sizes), False
 
 
-def wiring_capacitance(line):
-    """The value of one of Magic's capacitor lines: name, two nodes, value."""
-    words = line.split()
-    if len(words) != 4:
-        raise NetlistError(f"a wiring capacitor needs two nodes and a value: {line}")
-    return number(words[3])
-
-
 def fold(lines):
     """Netlist lines with parallel copies folded; lines that are not kit devices pass unchanged."""
     folded, order, out = {}, [], []
     for line in lines:
-        if line.startswith(("C", "c")) and wiring_capacitance(line) < CAPACITOR_FLOOR:
-            continue
         if not line.startswith(("X", "x")) or line.lower().startswith("xparasitic"):
             out.append(("line", line))
             continue
@@ -137,10 +124,7 @@ def main(argv):
     Path(argv[2]).write_text("\n".join(result) + "\n")
     before = sum(1 for line in lines if line[:1] in "Xx")
     after = sum(1 for line in result if line[:1] in "Xx")
-    dropped = [value for value in (wiring_capacitance(line) for line in lines if line[:1] in "Cc")
-               if value < CAPACITOR_FLOOR]
-    print(f"merge.py: {before} devices folded into {after}; {len(dropped)} wiring capacitors under "
-          f"{CAPACITOR_FLOOR * 1e15:g} fF left out ({sum(dropped) * 1e15:.1f} fF)")
+    print(f"merge.py: {before} devices folded into {after}")
     return 0
 
 

@@ -165,6 +165,7 @@ def fake_ngspice(calls, fail=False):
 
 
 def test_shared_run_runs_once_for_two_benches(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0)
     cells = tmp_path / "cells.spice"
     cells.write_text("r1 a 0 1k\n")
     calls = []
@@ -180,6 +181,7 @@ def test_shared_run_runs_once_for_two_benches(tmp_path, monkeypatch):
 
 
 def test_shared_run_that_failed_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0)
     cells = tmp_path / "cells.spice"
     cells.write_text("r1 a 0 1k\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -220,6 +222,7 @@ def slot_holder(store, cores):
 
 def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0)
     one, holding, most = slot_holder(tmp_path, 2)
     chain.side_by_side(*([one] * 5))
     assert most[0] == 2 and holding[0] == 0
@@ -230,6 +233,7 @@ def test_run_slots_hold_at_most_their_number(tmp_path, monkeypatch):
 
 def test_run_slots_leave_the_cores_of_running_startups(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0)
     assert chain.startups_running(tmp_path) == 0
     one, holding, most = slot_holder(tmp_path, 3)
 
@@ -250,9 +254,23 @@ def test_run_slots_leave_the_cores_of_running_startups(tmp_path, monkeypatch):
 
 def test_run_slots_keep_one_when_startups_fill_the_cores(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "SLOT_WAIT_S", 0.01)
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0)
     with chain.startup_hold(tmp_path, "tt"), chain.startup_hold(tmp_path, "fast_hot"):
         with chain.run_slot(tmp_path, cores=2):
             pass
+
+
+def test_run_slots_open_after_the_grace_of_a_new_store(tmp_path, monkeypatch):
+    import time
+    monkeypatch.setattr(chain, "STARTUP_GRACE_S", 0.4)
+    began = time.time()
+    with chain.run_slot(tmp_path, cores=2):
+        pass
+    assert time.time() - began >= 0.35
+    began = time.time()
+    with chain.run_slot(tmp_path, cores=2):
+        pass
+    assert time.time() - began < 0.3
 
 
 def test_differential_loop_of_the_gm_stage_cuts_both_gates_at_their_feedback_resistors():

@@ -65,14 +65,3 @@ def test_garbled_lines_fail(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     assert merge.main(["merge.py", str(empty), str(tmp_path / "out.spice")]) == 1
-
-
-def test_wiring_capacitors_under_the_floor_are_left_out():
-    lines = ["Cw0 a b 0.05f", "Cw1 a c 0.2f", "Cw2 b vss 9.9e-17", "Cw3 c vss 1e-16"]
-    assert merge.fold(lines) == ["Cw1 a c 0.2f", "Cw3 c vss 1e-16"]
-
-
-@pytest.mark.parametrize("line", ["Cw0 a b", "Cw0 a b 1f 2f", "Cw0 a b onef"])
-def test_garbled_capacitor_lines_fail(line):
-    with pytest.raises(merge.NetlistError):
-        merge.fold([line])

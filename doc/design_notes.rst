@@ -371,7 +371,7 @@ CI over its time limit again
    - The bandstop bench (signoff/bandstop.toml, three corners and three more for its layout fault) took 693 CPU s at tt with its 20 ps ceiling at ngspice's default tolerances; with the chain's step control (trtol 7 under a 100 ps ceiling, reltol 3e-3, KLU) about a third of the wall time in the same batch (both runs with the capacitors under 0.1 fF left out, below), with the notch moved from LO + 40.527 to 40.501 MHz, its depth from 15.231 to 15.251 dB and the loss from 1.797 to 1.793 dB. It now uses that step control.
    - Eight runs of the 0.3 us deck side by side took 160 s each against 119 s alone: 1.35 times as long.
 
-   The clean-clone CI run of commit 7a4a47c (``.ci/run`` in a fresh clone, HOME empty, 2026-12-21, 17:24 to 18:58) was green and took 93.8 minutes of wall time and 551.5 CPU minutes on 8 cores: the drawn core's configuration SIGNOFF PASS (spec 316 s, layout fault 340 s), the chain's spec check 4805 s and its planted power fault 766 s after it. For its first 40 minutes eight best-code runs at nice 19 shared the machine; they were then stopped until its last 15 minutes. Eight short runs took slots before the three startup runs held their locks, so eleven chain runs shared the 8 cores at first; a new store's slots now open 20 s after its first request (STARTUP_GRACE_S in benches/chain.py, with a test), so that the startup runs hold theirs first. The slow_cold startup run ended after about 78 minutes and was the longest; the last short runs ended some minutes before it. The commit after it, which keeps every capacitor and adds the grace, had not finished a whole CI run when this session ended, and the chain figures of the run of 7a4a47c are not used, because of the capacitors above.
+   The clean-clone CI run of commit 7a4a47c (``.ci/run`` in a fresh clone, HOME empty, 2026-12-21, 17:24 to 18:58) was green and took 93.8 minutes of wall time and 551.5 CPU minutes on 8 cores: the drawn core's configuration SIGNOFF PASS (spec 316 s, layout fault 340 s), the chain's spec check 4805 s and its planted power fault 766 s after it. For its first 40 minutes eight best-code runs at nice 19 shared the machine; they were then stopped until its last 15 minutes. Those best-code runs (the window around code 17 at tt with its blocker run, the window around code 9 at fast_hot -40 C, ``make blocker-seeds``) used the netlist without the small capacitors and were stopped for good when the fault showed; none of their figures is recorded, and the crossed corners did not start. Eight short runs took slots before the three startup runs held their locks, so eleven chain runs shared the 8 cores at first; a new store's slots now open 20 s after its first request (STARTUP_GRACE_S in benches/chain.py, with a test), so that the startup runs hold theirs first. The slow_cold startup run ended after about 78 minutes and was the longest; the last short runs ended some minutes before it. The commit after it, which keeps every capacitor and adds the grace, had not finished a whole CI run when this session ended, and the chain figures of the run of 7a4a47c are not used, because of the capacitors above.
 
 Confirm window with the passband tones
    For the clean-clone CI run of commit 1222a9e the confirm bench took its centre code from the notch run and gave its neighbours the same three passband tones, read on its 0.5 us window. LO + 1 and LO + 3 MHz are not on that window's 2 MHz grid, and their spill into the LO + 40 MHz bin moved the loss at code 16 to 0.29 dB at tt and 0 dB at fast_hot, against 0 and 0.24 dB with the leakage alone (confirm bench, extracted core, CI runs of 1222a9e and bf2c1b1). The confirm bench runs its three codes with the leakage alone again; the 0.29 / 0.58 / 0 dB of that run are void. With the present step control (trtol 7, 100 ps) and the leakage alone it reads 0.20 dB at tt (codes 15 to 17 at -31.18, -31.54 and -31.74 dB; signoff sim, extracted core, 2026-12-21), so the loss moves by about 0.2 dB with the step control too.

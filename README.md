@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit of 1.8 V devices, MIM capacitors 
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs, add the gm stage's differential loop to the stability bench (its figures below from signoff sim on commit 6d9644c), let the chain transients settle 0.4 us instead of 0.5 us before their windows (gain and rejection moved by at most 0.03 dB at tt, slow_cold and fast_hot in scratch runs) and give the bandstop bench the chain's step control (notch depth 0.02 dB deeper at tt); design notes, CI over its time limit again. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
+Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs, add the gm stage's differential loop to the stability bench (its figures below from signoff sim on commit 6d9644c), let the chain transients settle 0.4 us instead of 0.5 us before their windows (gain and rejection moved by at most 0.03 dB at tt, slow_cold and fast_hot in scratch runs of the notch deck, extracted core, 2026-12-21) and give the bandstop bench the chain's step control (notch depth 0.02 dB deeper at tt, scratch runs of the bandstop bench, extracted core, 2026-12-21); design notes, CI over its time limit again. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
 
 | figure | specification | result | run, core |
 |---|---|---|---|

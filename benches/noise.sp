@@ -36,8 +36,8 @@ nicnotch noise estimate at LO + 1 MHz
 * bpf_out: 70 um nfet_01v8 at vcm, 28 units between opposite nodes
 .param rsw_out={ron_out/70} cbb_out={28*cmim(30, 30)}
 
-* coupling mim, r_l (one strip of w=1.41 and l=16.2, 4.0 kohm), r_o (w=5.73 and l=0.6, 107 ohm), lna load, as in the top level
-.param cc_m=8 rl_w=1.41 rl_l=16.2 rl=4009 r_o=107 c_lna=200f
+* coupling mim, r_l (one strip of w=1.41 and l=33.7, 8.0 kohm), r_o (two strips of w=5.73 and l=1.54, 80 ohm), lna load, as in the top level
+.param cc_m=8 rl_w=1.41 rl_l=33.7 rl=8039 r_o=80 c_lna=200f
 
 * resistance outside each section's switches, a side, in band
 * gm_stage at 401 MHz, real parts, .ac of the cell at tt: input with its output open, output with 25 ohm a side at its input
@@ -100,8 +100,10 @@ xrl_p y_p cm 0 sky130_fd_pr__res_high_po w={rl_w} l={rl_l}
 xrl_n y_n cm 0 sky130_fd_pr__res_high_po w={rl_w} l={rl_l}
 
 * r_o
-xro_p y_p rfout_p 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
-xro_n y_n rfout_n 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
+xro_p y_p rfout_p 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_p2 y_p rfout_p 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_n y_n rfout_n 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_n2 y_n rfout_n 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
 
 * bpf_out, returned to vcm
 rswo_p rfout_p ao_p {rsw_out}

@@ -12,13 +12,17 @@ xbpo rfout_p rfout_n gc0 gc1 gc2 gc3 vss bpf_out
 xcc_p xc_p x_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 xcc_n xc_n x_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 
-* r_l, 4 kohm: a high load keeps the divider at y near unity
-xrl_p y_p vcm vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xrl_n y_n vcm vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* r_l, 8 kohm: a high load keeps the divider at y near unity
+xrl_p y_p vcm vss sky130_fd_pr__res_high_po w=1.41 l=33.7
+xrl_n y_n vcm vss sky130_fd_pr__res_high_po w=1.41 l=33.7
 
-* r_o, 107 ohm: raises the source impedance of bpf_out at lo + 40 MHz
-xro_p y_p rfout_p vss sky130_fd_pr__res_high_po w=5.73 l=0.6
-xro_n y_n rfout_n vss sky130_fd_pr__res_high_po w=5.73 l=0.6
+* r_o, 80 ohm, two strips of 160 ohm: raises the source impedance of bpf_out at
+* lo + 40 MHz; each 10 ohm less gains about 0.1 dB at lo + 1 MHz and costs 0.3 dB
+* of rejection
+xro_p y_p rfout_p vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_p2 y_p rfout_p vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_n y_n rfout_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xro_n2 y_n rfout_n vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 
 * wire
 cw_xc_p xc_p vss 10f

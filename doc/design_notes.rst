@@ -221,11 +221,44 @@ Source lines of the gm groups
 
    Two more attempts at the gain, in copies (passband bench at tt and 400 MHz, signoff sim, 2026-12-21): the gm stage's feedback resistors 4 % longer (l=9.4 um) gave 11.90 dB against 11.85, because the load at X, not R_F, sets the gm stage's gain there, and 0.82 dB of compression at fast_hot against 0.76; not kept. Layout 4's extraction with every capacitor from a gm source node (sp, sn) to vss removed gave 12.48 dB. Input pairs with their body on vdd were tried for it (layout 5, branch body-vdd, not merged): the two islands of a unit share one well with an n-tap column on vdd, DRC and LVS pass, but the islands' wells carry only about 1.0 fF a unit (24 fF of the base group's 92 fF to vss), about half of what left vss moved to vdd (base sp 211 fF against 228 fF), and with the body on vdd each unit's G drops by gm/(gm + gmb): the notch moved 1.4 MHz towards the LO at tt and 2.2 MHz at slow_cold, and the loss at LO + 2 MHz rose from 1.80 to 2.12 dB at tt (bandstop bench, extracted, 2026-12-21). Not kept; the chain was not run on it. The rest of the capacitance to vss is the source lines' own, so the 12.48 dB is not reached by the wells alone.
 
+Gain after the bandstop
+   Both gain rows still missed on layout 4 (11.85 dB at tt and 400 MHz, 7.93 dB at slow_cold and 500 MHz), and gain before the bandstop raises the leakage's swing at X and with it the compression. Six changes after the bandstop, each in a scratch copy, notch bench at tt, 400 MHz, code 16 with the leakage, extracted core of layout 4, signoff sim, 2026-12-21:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - gain at LO + 1 MHz under the leakage
+        - rejection
+      * - none (R_O 107 ohm, R_L 4 kohm, C3 50 pF, bpf_out switches 70 um)
+        - 11.39 dB
+        - 42.74 dB
+      * - R_L 6 kohm
+        - 11.43 dB
+        - 42.74 dB
+      * - R_L 8 kohm
+        - 11.44 dB
+        - 42.74 dB
+      * - R_O 80 ohm
+        - 11.65 dB
+        - 41.86 dB
+      * - R_O 80 ohm, R_L 6 kohm
+        - 11.68 dB
+        - 41.87 dB
+      * - C3 39 pF
+        - 11.55 dB
+        - 42.12 dB
+      * - bpf_out switches 90 um
+        - 11.26 dB
+        - 43.66 dB
+
+   R_L costs no rejection: a higher load raises the divider at Y at LO + 1 MHz. R_O, C3 and the bpf_out switches move along one curve, R_O the best of them at about 0.3 dB of gain for each dB of rejection. The chain now has R_O of 80 ohm (two strips of w=5.73 um and l=1.54 um in parallel, since res_high_po comes in fixed widths) and R_L of 8 kohm (w=1.41 um, l=33.7 um): 12.15 dB at tt and 400 MHz, 8.29 dB at slow_cold and 500 MHz, 55.05 mW (passband bench); at fast_hot, code 16, 40.16 dB of rejection and 0.74 dB of compression with 0.31 V peak at X (blocker bench), against 40.09 and 0.76 dB before (extracted core, signoff sim, 2026-12-21). In the bandstop bench the notch deepens by about 0.9 dB with the lower R_O: 16.15, 15.92 and 15.66 dB at tt, slow_cold and fast_hot on the extracted core, 15.93, 15.80 and 15.46 dB on the schematic. notch_depth's limit follows the schematic's worst corner: 14.5 dB, 0.96 dB under it. The planted layout fault reads 14.38, 14.23 and 14.02 dB there and fails it (bandstop bench in a patched copy, extracted, 2026-12-21); against the old limit of 13.4 dB it would have passed. The noise estimate reads 3.02 dB at tt against 3.08.
+
 Slow common mode at start-up
    The startup bench gave 8.05 us at slow_cold, the whole run, against 5 us (extracted core, 2026-12-20): vcm swung from 1.02 V to 0.03 V and the switched nodes from 0.92 V to 0.22 V in the 8 us after the ramp. vcm came from a 65 kohm divider tap that also set vsw, and R_L ties Y to it, so a common-mode step on the switched nodes reached Y through C_n, moved vcm and with it the CMFB reference vsw, which moved the switched nodes again: a loop of gain near one between about 30 and 270 kHz. vsw now has a chain of its own that nothing loads, and vcm comes from the same chain ten times in parallel (about 6 kohm), so Y and vcm settle through R_L and C_n with a time constant near 0.4 us (gmbias bench: vcm 0.45 V and vsw 0.544 V at tt, 0.128 mW). The CI run's startup deck at slow_cold, run again in plain ngspice with the same start-up file (extracted core, 2026-12-21), now settles every node within 2.05 us: vcm 0.59 us, X 0.02 us, the switched nodes 2.05 us, xc_p 1.12 us and the output 0.68 us. tt and fast_hot are judged by the CI run.
 
 Poly resistor values
-   res_high_po of w=1.41 um and l=1 um is 508 ohm, not the 230 ohm its squares suggest, because the contacts add about 280 ohm. R_L is one strip of w=1.41 um and l=16.2 um (4.0 kohm) and R_O one of w=5.73 um and l=0.6 um (107 ohm).
+   res_high_po of w=1.41 um and l=1 um is 508 ohm, not the 230 ohm its squares suggest, because the contacts add about 280 ohm. R_L is one strip of w=1.41 um and l=33.7 um (8.0 kohm) and R_O two of w=5.73 um and l=1.54 um in parallel (80 ohm); until Gain after the bandstop they were 16.2 um (4.0 kohm) and one strip of l=0.6 um (107 ohm).
 
 Crossed corners
 ---------------

@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R10
      - Rejection is set by the sections' depth and was 4 to 7 dB short at code 16; no code recovers it.
      - high
-     - bpf_in with 340 um switches and 407 pF, R_O of 107 ohm, R_L of 4 kohm, C_n of 10 pF, bpf_out with 70 um switches and 50 pF; bandstop, R_O and bpf_out benched together (R20).
+     - bpf_in with 340 um switches and 407 pF, R_O of 80 ohm, R_L of 8 kohm (107 ohm and 4 kohm until Gain after the bandstop, design notes), C_n of 10 pF, bpf_out with 70 um switches and 50 pF; bandstop, R_O and bpf_out benched together (R20).
      - Notch bench at each corner's best code (Best code on transistors, the best-code records). At code 16 the chain gives 42.5 dB at tt, 41.8 dB at slow_cold and 40.3 dB at fast_hot (notch bench, extracted core, clean-clone CI run of 2026-12-20). Chain windows (notch bench, extracted core): 39.6 to 40.1 dB at fast_hot codes 11 to 13 and 42.4 to 43.0 dB at slow_cold codes 17 to 19; 43.8 dB at tt, code 16, on the schematic core.
    * - R11
      - The gm stage compresses under the leakage: 1.71 dB at tt, 1.08 at slow_cold, 1.78 at fast_hot at code 16.
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The gain budget did not add up.
      - high
      - A node-to-node budget from one chain run: the notch bench reads the pins, X, Y and the output at LO + 1 MHz and LO + 40 MHz.
-     - gain_typical, and the budget table in the README (notch bench, tt). gain_typical 11.85 dB at tt on the extracted core of layout 4 against 14.31 dB on the schematic core (passband bench, clean-clone CI run of 5a47ee0); the budget table in the README (notch bench, tt, code 16, extracted core, the same run) adds up to the chain's gain and rejection.
+     - gain_typical, and the budget table in the README (notch bench, tt). gain_typical 11.85 dB at tt on the extracted core of layout 4 against 14.31 dB on the schematic core (passband bench, clean-clone CI run of 5a47ee0); with R_O of 80 ohm and R_L of 8 kohm 12.15 dB at tt and 8.29 dB at slow_cold and 500 MHz, the lowest gain before (passband bench, extracted core, signoff sim, 2026-12-21); the budget table in the README (notch bench, tt, code 16, extracted core, the same run) adds up to the chain's gain and rejection.
    * - R19
      - The locked rows alone need about 315 CPU minutes.
      - high
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - R_O lowers the bandstop's depth, so booking its gain to bpf_out alone overstates it.
      - medium
      - The bandstop bench drives the core with coupling, R_L, R_O, bpf_out and the LNA load, and signoff/bandstop.toml holds its depth as a row on the extracted core.
-     - notch_depth of signoff/bandstop.toml at every corner. 15.23 dB at tt, 15.07 dB at slow_cold, 14.67 dB at fast_hot (layout 4) against a limit of 13.4 dB, the schematic's worst corner (14.34 dB at fast_hot) less 0.94 dB (signoff run of signoff/bandstop.toml, 2026-12-21); the planted layout fault fails it.
+     - notch_depth of signoff/bandstop.toml at every corner. With R_O of 80 ohm and R_L of 8 kohm 16.15 dB at tt, 15.92 dB at slow_cold, 15.66 dB at fast_hot (layout 4) against a limit of 14.5 dB, the schematic's worst corner (15.46 dB at fast_hot) less 0.96 dB; the planted layout fault reads 14.02 to 14.38 dB and fails it (bandstop bench through signoff sim, 2026-12-21). With R_O of 107 ohm the row read 15.23, 15.07 and 14.67 dB against 13.4 dB (signoff run of signoff/bandstop.toml, 2026-12-21).
    * - R21
      - One capacitance fitted at two codes misses the notch by codes.
      - medium

@@ -13,10 +13,12 @@ xbs xcp xcn yp yn g0 g1 g2 g3 pt pt0 pt1 pt2 pt3 pt4 e0 e1 e2 e3 e4 d0 d1 d2 d3 
 * coupling, r_l, r_o, bpf_out and the lna as in the top level
 xccp xcp xp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 xccn xcn xn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
-xrlp yp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=16.2
-xrln yn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=16.2
-xrop yp op 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
-xron yn on 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
+xrlp yp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=33.7
+xrln yn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=33.7
+xrop yp op 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xrop2 yp op 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xron yn on 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
+xron2 yn on 0 sky130_fd_pr__res_high_po w=5.73 l=1.54
 xbpo op on g0 g1 g2 g3 0 bpf_out
 clp op 0 200f
 cln on 0 200f

@@ -6,9 +6,9 @@ nicnotch is the receive front-end filter of a sub-GHz FDD transceiver on SKY130.
              lo0..lo3 ──> clkbuf ──> ga: bpf_in   gb: bandstop   gc: bpf_out
                                       │              │                │
 rfin_p/n ──> bpf_in ──> gm_stage ──X──||──X'── 8 switches ── C_n ──Y──R_O──> bpf_out ──> rfout_p/n
-100 Ω diff  shunt      inverters      coupling      │   cross-coupled   107 Ω   shunt       200 fF per side
+100 Ω diff  shunt      inverters      coupling      │   cross-coupled   80 Ω    shunt       200 fF per side
 0 V DC      4-path C1  with R_F       MIM           │   gm cells, CMFB         4-path C3
-                                                    R_L (4 kΩ) from Y to vcm
+                                                    R_L (8 kΩ) from Y to vcm
              trim[4:0], iref ──> gmbias ──> tail-gate lines of the gm unit groups, vcm, vsw
 ```
 
@@ -18,12 +18,12 @@ Every block is a hand-written SPICE subcircuit of 1.8 V devices, MIM capacitors 
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs, add the gm stage's differential loop to the stability bench (its figures below from signoff sim on commit 6d9644c), let the chain transients settle 0.4 us instead of 0.5 us before their windows (gain and rejection moved by at most 0.03 dB at tt, slow_cold and fast_hot in scratch runs of the notch deck, extracted core, 2026-12-21) and give the bandstop bench the chain's step control (notch depth 0.02 dB deeper at tt, scratch runs of the bandstop bench, extracted core, 2026-12-21); design notes, CI over its time limit again. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
+Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs, add the gm stage's differential loop to the stability bench (its figures below from signoff sim on commit 6d9644c), let the chain transients settle 0.4 us instead of 0.5 us before their windows (gain and rejection moved by at most 0.03 dB at tt, slow_cold and fast_hot in scratch runs of the notch deck, extracted core, 2026-12-21) and give the bandstop bench the chain's step control (notch depth 0.02 dB deeper at tt, scratch runs of the bandstop bench, extracted core, 2026-12-21); design notes, CI over its time limit again. R_O (80 ohm) and R_L (8 kohm) changed after that run (design notes, Gain after the bandstop); the rows from that run were made with 107 ohm and 4 kohm. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
 
 | figure | specification | result | run, core |
 |---|---|---|---|
-| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 11.85 dB (open); 14.31 dB with the schematic core | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
-| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 14.93 / 11.85 / 10.05 dB; slow_cold 13.55 / 10.11 / 7.93 dB (open); fast_hot 14.39 / 11.78 / 9.98 dB | passband, extracted |
+| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.15 dB with R_O of 80 ohm and R_L of 8 kohm (passband bench through signoff sim, 2026-12-21); 11.85 dB with R_O of 107 ohm and R_L of 4 kohm; 14.31 dB with the schematic core | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
+| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | slow_cold 500 MHz 8.29 dB with R_O of 80 ohm and R_L of 8 kohm (passband bench through signoff sim, 2026-12-21); with R_O of 107 ohm and R_L of 4 kohm tt 14.93 / 11.85 / 10.05 dB, slow_cold 13.55 / 10.11 / 7.93 dB, fast_hot 14.39 / 11.78 / 9.98 dB | passband, extracted |
 | rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.74 dB tt, 41.91 dB slow_cold, 40.09 dB fast_hot | notch, extracted |
 | rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 42.59 to 42.81 dB | notch, extracted |
 | compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.45 dB, 0.29 V tt; 0.44 dB, 0.25 V slow_cold; 0.76 dB, 0.31 V fast_hot | blocker, extracted |
@@ -34,8 +34,8 @@ Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a 
 | worst phase margin, gm stage loops (each gate, and both in differential mode) and four CMFB loops | at least 45 deg | 64.9 deg tt, 80.2 deg slow_cold, 58.7 deg fast_hot; gm stage differential 87.1 / 80.2 / 90.6 deg | stability, extracted, signoff sim on commit 6d9644c (the CI run read 64.9 / 81.3 / 58.7 deg without the differential loop) |
 | CMFB low-frequency loop gain | | 26.7 dB tt, 28.4 dB slow_cold, 25.0 dB fast_hot | stability, extracted |
 | ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 2.4e-8 tt, 6.4e-8 slow_cold, 0.057 fast_hot | stability, extracted |
-| notch depth of the bandstop with its load, code 16 | at least 13.4 dB (signoff/bandstop.toml) | 15.23 dB tt, 15.07 dB slow_cold, 14.67 dB fast_hot | bandstop, extracted, signoff run of signoff/bandstop.toml on layout 4, 2026-12-21 |
-| notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.52 MHz and 1.80 dB tt, 37.97 MHz and 2.17 dB slow_cold, 43.88 MHz and 1.85 dB fast_hot | bandstop, extracted, the same run |
+| notch depth of the bandstop with its load, code 16 | at least 14.5 dB (signoff/bandstop.toml) | 16.15 dB tt, 15.92 dB slow_cold, 15.66 dB fast_hot; the planted layout fault 14.02 to 14.38 dB | bandstop bench through signoff sim, extracted, 2026-12-21 |
+| notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.31 MHz and 1.78 dB tt, 37.75 MHz and 2.19 dB slow_cold, 43.64 MHz and 1.81 dB fast_hot | bandstop, extracted, the same runs |
 | switched-node common mode against vsw, worst of codes 0, 16, 31 | within 15 mV | 3.99 mV tt, 10.00 mV slow_cold, 1.95 mV fast_hot | bandstop bench, extracted layout 4, clean-clone CI run of commit 5a47ee0 (signoff/bandstop.toml) |
 | noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.08 dB tt, 3.41 dB slow_cold, 2.96 dB fast_hot | noise, gm stage with stand-ins of the other sections |
 

@@ -5,8 +5,130 @@ Records of ``make best-code``, the stand-in for the tester procedure until the m
 
 Method: the bandstop bench's notch offset at code 16 and at a second code, the code k that puts the notch at LO + 40 MHz (linear between the two), then the chain's notch bench at k - 1, k and k + 1 side by side, moved one code towards the higher rejection where the best is at an edge, and the blocker bench at the best code.
 
-Layout 4
---------
+R_O of 80 ohm and R_L of 8 kohm
+-------------------------------
+
+Chain windows on the netlist of commit 725c9c9 (extracted core of layout 4, R_O of 80 ohm, R_L of 8 kohm), ``make best-code CORNER=... [TEMP=...] CENTRE=k [CROSSED=1]``, 2026-12-21 and 22, started around the best code on layout 4 with R_O of 107 ohm and, at the crossings, around the code that the crossed bandstop bench's notch points to plus one. The first windows ran at nice 19 beside the clean-clone CI run; three of them (slow_cold, slow_cold 85 C, fast_hot -40 C) passed the notch bench's 150-minute time-out waiting for a core and were started again, reading the runs that the store already held. At slow_rc_low and fast_rc_high the first centres (17 and 16) lay far from the notch (the crossed bandstop bench puts it at LO + 49.5 and 32.9 MHz at code 16), so those windows were stopped and started again at 10 and 26. Written from each run's command log; a window or blocker run not finished when this record was written is marked so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - rejection by code
+     - best code, codes to either end
+     - compression and peak at X at the best code
+   * - tt, 27 C
+     - 16: 41.86, 17: 41.99, 18: 41.97 dB
+     - 17; 17 and 14
+     - 0.49 dB, 0.324 V (rejection of the leakage 42.48 dB)
+   * - slow_cold, -40 C
+     - 19: 42.13, 20: 42.15, 21: 42.00 dB
+     - 20; 20 and 11
+     - 0.47 dB, 0.257 V (rejection of the leakage 42.62 dB)
+   * - fast_hot, 85 C
+     - 14: 39.33, 15: 39.17, 16: 39.41, 17: 39.24 dB
+     - 16; 16 and 15
+     - 0.74 dB, 0.314 V (rejection of the leakage 40.16 dB)
+   * - slow_cold, 85 C
+     - 26: 37.44, 27: 37.48, 28: 37.45 dB
+     - 27; 27 and 4
+     - 0.72 dB, 0.294 V (rejection of the leakage 38.20 dB)
+   * - fast_hot, -40 C
+     - 8: 46.57, 9: 46.82, 10: 46.41 dB
+     - 9; 9 and 22 (the window's highest; best_code.py had not ended)
+     - not run
+   * - slow_hot (ss, 1.7 V, 85 C, RC high)
+     - 25: 37.34, 26: 37.44, 27: 37.48, 28: 37.45 dB
+     - 27; 27 and 4 (the window's highest; best_code.py had not ended)
+     - not run
+   * - fast_cold (ff, 1.9 V, -40 C, RC low)
+     - 7: 46.07, 8: 46.57, 9: 46.82 dB
+     - not decided: highest so far 9, at the edge of the codes run
+     - not run
+   * - fast_hot_low_supply (ff, 1.7 V, 85 C, RC low)
+     - 13: 38.02, 14: 37.51, 15: 38.26, 16: 37.68 dB
+     - 15; 15 and 16 (the window's highest; best_code.py had not ended)
+     - not run
+   * - slow_cold_high_supply (ss, 1.9 V, -40 C, RC high)
+     - 18: 44.02, 19: 44.15, 20: 44.26, 21: 44.03 dB
+     - 20; 20 and 11
+     - 0.55 dB, 0.302 V (rejection of the leakage 44.82 dB)
+   * - slow_rc_low (ss, 1.8 V, 27 C, RC low)
+     - 9: 40.07, 10: 40.43, 11: 40.24, 17: 36.36 dB
+     - 10; 10 and 21
+     - 0.39 dB, 0.387 V (rejection of the leakage 40.82 dB)
+   * - fast_rc_high (ff, 1.8 V, 27 C, RC high)
+     - 16: 40.18, 25: 43.44, 26: 43.52, 27: 43.64, 28: 43.60 dB
+     - 27; 27 and 4 (the window's highest; best_code.py had not ended)
+     - not run
+
+At the best code of its window tt reads 41.99 dB (code 17), slow_cold 42.15 dB (code 20) and fast_hot 39.41 dB (code 16): the three locked corners keep at least 38 dB. slow_cold at 85 C reads 37.48 dB at code 27, under the 38 dB aimed for, with 4 codes to the upper end; layout 4 with R_O of 107 ohm gave 38.37 dB there, and the 0.9 dB is the price of the gain rows (design notes, Rejection after the gain change). fast_hot at -40 C reads 46.82 dB at code 9, 9 codes from the lower end. At the crossings slow_cold_high_supply reads 44.26 dB (code 20), fast_rc_high 43.64 dB (code 27), slow_rc_low 40.43 dB (code 10), fast_hot_low_supply 38.26 dB (code 15), fast_cold 46.82 dB at the upper edge of its window (code 9), and slow_hot 37.48 dB at code 27: slow_hot misses the 38 dB aimed for. Every decided code keeps at least 4 codes from either end. The rejection is not monotonic near the best code at fast_hot (code 15) and fast_hot_low_supply (code 14), see the design notes. The passband tone compresses 0.49 dB at tt, 0.47 dB at slow_cold, 0.74 dB at fast_hot and 0.72 dB at slow_cold 85 C (over the 0.7 dB aimed for, under the compression row's 1 dB), 0.55 dB at slow_cold_high_supply and 0.39 dB at slow_rc_low. The window at fast_cold and the blocker bench at fast_hot -40 C and at four crossings were stopped unfinished when this record was written; the table marks them.
+
+Blocker bench over the eight seeds
+----------------------------------
+
+``make blocker-seeds`` on commit 725c9c9 (R_O of 80 ohm, R_L of 8 kohm, extracted core of layout 4), tt, 400 MHz LO, code 16, 2026-12-22: its signoff sim command with -j 8 in place of -j 2, in the folder of that commit's clean-clone CI run, so that the eight notch runs were read from the CI's store (the same run keys) and only the eight passband runs were simulated. Written from seed_figures.py's table. No seed misses the compression row's 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - compression, dB
+     - rejection of the leakage, dB
+     - least switch gate drive, V
+     - peak at X, V
+     - peak at a switched node, V
+   * - 1
+     - 0.4595
+     - 42.29
+     - 0.9286
+     - 0.2861
+     - 0.1789
+   * - 2
+     - 0.4512
+     - 42.24
+     - 0.9238
+     - 0.2909
+     - 0.1795
+   * - 3
+     - 0.4597
+     - 42.35
+     - 0.9244
+     - 0.2891
+     - 0.1791
+   * - 4
+     - 0.4584
+     - 42.35
+     - 0.9247
+     - 0.2888
+     - 0.1792
+   * - 5
+     - 0.4613
+     - 42.36
+     - 0.9254
+     - 0.2931
+     - 0.1797
+   * - 6
+     - 0.4642
+     - 42.35
+     - 0.9363
+     - 0.2926
+     - 0.1794
+   * - 7
+     - 0.4501
+     - 42.23
+     - 0.9273
+     - 0.2903
+     - 0.1795
+   * - 8
+     - 0.4538
+     - 42.20
+     - 0.9298
+     - 0.2936
+     - 0.1791
+
+Layout 4, R_O of 107 ohm and R_L of 4 kohm
+------------------------------------------
 
 Chain windows on the extracted core of layout 4 (``make best-code CORNER=... [TEMP=...] CENTRE=k``, 2026-12-21), each started one code above the first core's coarse pick, since under the leakage the best code lay above it there. Runs that waited for a core while the clean-clone CI run had the machine passed the notch bench's 150-minute time-out; those windows were started again around their best code, and a run that the store already held was read from it. The notch run at code 16 is also the CI run's own notch deck at that corner (the same run key).
 

@@ -254,6 +254,12 @@ Gain after the bandstop
 
    R_L costs no rejection: a higher load raises the divider at Y at LO + 1 MHz. R_O, C3 and the bpf_out switches move along one curve, R_O the best of them at about 0.3 dB of gain for each dB of rejection. The chain now has R_O of 80 ohm (two strips of w=5.73 um and l=1.54 um in parallel, since res_high_po comes in fixed widths) and R_L of 8 kohm (w=1.41 um, l=33.7 um): 12.15 dB at tt and 400 MHz, 8.29 dB at slow_cold and 500 MHz, 55.05 mW (passband bench); at fast_hot, code 16, 40.16 dB of rejection and 0.74 dB of compression with 0.31 V peak at X (blocker bench), against 40.09 and 0.76 dB before (extracted core, signoff sim, 2026-12-21). In the bandstop bench the notch deepens by about 0.9 dB with the lower R_O: 16.15, 15.92 and 15.66 dB at tt, slow_cold and fast_hot on the extracted core, 15.93, 15.80 and 15.46 dB on the schematic. notch_depth's limit follows the schematic's worst corner: 14.5 dB, 0.96 dB under it. The planted layout fault reads 14.38, 14.23 and 14.02 dB there and fails it (bandstop bench in a patched copy, extracted, 2026-12-21); against the old limit of 13.4 dB it would have passed. The noise estimate reads 3.02 dB at tt against 3.08.
 
+Rejection after the gain change
+   With R_O of 80 ohm the chain rejects about 0.9 dB less at code 16 (41.86, 40.97 and 39.41 dB at tt, slow_cold and fast_hot against 42.74, 41.91 and 40.09; notch bench, clean-clone CI runs of 725c9c9 and 5a47ee0), and the best-code windows put slow_cold at 85 C and the crossing slow_hot (ss, 1.7 V, 85 C) at about 37.5 dB, under the 38 dB aimed for, where layout 4 with R_O of 107 ohm gave 38.37 dB at slow_cold 85 C (Best code on transistors). The locked rejection row asks 35 dB after trim; the 38 dB is the design target, and the gain rows are locked, so R_O stays at 80 ohm. The recorded trades on this curve are the six changes of Gain after the bandstop: R_O, C3 and the bpf_out switches each buy rejection with passband gain at 0.15 to 0.3 dB of gain a dB, and R_L buys gain alone. What would lift both is less loss in the bandstop itself, most of which is the source-line wiring of the gm groups on layout 4 (Source-node wiring of the gm cells).
+
+Rejection by code under the leakage
+   The rejection is not monotonic in the code near its best: at fast_hot code 15 reads 39.17 dB between 39.33 at 14 and 39.41 at 16, and at fast_hot_low_supply code 14 reads 37.51 dB between 38.02 and 38.26 (notch bench, make best-code, 2026-12-22). At fast_hot the passband tone's gain under the leakage falls at code 15 (11.00 dB against 11.25 at code 14 and 11.30 at code 16), as the compression of 1.02 dB at code 15 on layout 4 with R_O of 107 ohm showed; at fast_hot_low_supply it rises at code 14 (9.87 dB against 9.69 and 9.66), so there the leakage's output rises by about 0.7 dB. Codes 14 and 15 switch on groups 1 to 3 with and without group 0, code 16 group 4 alone. The cause is not found; the model's G(code) and its compression under the leakage will need a term for it, or the gm groups a fix.
+
 Slow common mode at start-up
    The startup bench gave 8.05 us at slow_cold, the whole run, against 5 us (extracted core, 2026-12-20): vcm swung from 1.02 V to 0.03 V and the switched nodes from 0.92 V to 0.22 V in the 8 us after the ramp. vcm came from a 65 kohm divider tap that also set vsw, and R_L ties Y to it, so a common-mode step on the switched nodes reached Y through C_n, moved vcm and with it the CMFB reference vsw, which moved the switched nodes again: a loop of gain near one between about 30 and 270 kHz. vsw now has a chain of its own that nothing loads, and vcm comes from the same chain ten times in parallel (about 6 kohm), so Y and vcm settle through R_L and C_n with a time constant near 0.4 us (gmbias bench: vcm 0.45 V and vsw 0.544 V at tt, 0.128 mW). The CI run's startup deck at slow_cold, run again in plain ngspice with the same start-up file (extracted core, 2026-12-21), now settles every node within 2.05 us: vcm 0.59 us, X 0.02 us, the switched nodes 2.05 us, xc_p 1.12 us and the output 0.68 us. tt and fast_hot are judged by the CI run.
 
@@ -263,7 +269,7 @@ Poly resistor values
 Crossed corners
 ---------------
 
-Each block bench once at the six crossings of the specification's ranges (``make crossed``, benches/blocks/crossed.toml, 2026-12-20), outside CI. The run was stopped before the bandstop bench at slow_rc_low and fast_rc_high; gmbias ran before vsw and vcm got chains of their own. Figures read from each run's log; the bandstop is the extracted core, the other blocks schematic.
+Each block bench once at the six crossings of the specification's ranges (``make crossed``, benches/blocks/crossed.toml), outside CI. The first run (2026-12-20) was stopped before the bandstop bench at slow_rc_low and fast_rc_high, and its gmbias ran before vsw and vcm got chains of their own; the gmbias and bandstop rows below are from the run of 2026-12-22 on commit 725c9c9 (R_O of 80 ohm, R_L of 8 kohm), whose other rows repeat the first run's to the digits shown. Figures read from build/crossed.md; the bandstop is the extracted core, the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -316,16 +322,16 @@ Each block bench once at the six crossings of the specification's ranges (``make
      - 0.513; 0.520, 0.520
      - 0.574; 0.577, 0.577
      - 0.544; 0.549, 0.549
-     - 0.543; 0.547, 0.547
+     - 0.544; 0.547, 0.547
    * - bandstop notch at code 16 above the LO, MHz; depth, loss, dB
-     - 32.6; 13.54, 3.75
-     - 52.0; 15.97, 1.44
-     - 43.4; 14.01, 2.79
-     - 38.2; 15.13, 1.77
-     - not run
-     - not run
+     - 32.5; 14.57, 3.37
+     - 51.8; 17.34, 1.00
+     - 43.2; 15.16, 2.39
+     - 38.0; 16.34, 1.26
+     - 49.5; 16.61, 2.26
+     - 32.9; 15.49, 1.62
 
-What missed there: the clkbuf duty error of 1.13 % at slow_hot, outside the 1 % band held at the locked corners; bpf_out's rejection of 14.6 to 15.3 dB at slow_hot, fast_hot_low_supply and slow_rc_low, under the 16 dB of the plan; the gm stage's 0.64 dB of compression in its block bench at fast_hot_low_supply, where the inverters have the least headroom; the bandstop's 3.75 dB of loss at slow_hot. Each is on the pending list. In scratch loop decks cut from the stability bench, the CMFB loops keep 53.1 deg at fast_cold and 63.8 to 81.6 deg at the other crossings (CMFB phase margin, above). The chain's best code at the crossings is not run.
+What missed there: the clkbuf duty error of 1.13 % at slow_hot, outside the 1 % band held at the locked corners; bpf_out's rejection of 14.6 to 15.3 dB at slow_hot, fast_hot_low_supply and slow_rc_low, under the 16 dB of the plan; the gm stage's 0.64 dB of compression in its block bench at fast_hot_low_supply, where the inverters have the least headroom; the bandstop's loss at LO + 2 MHz of 3.37 dB at slow_hot (3.75 dB with R_O of 107 ohm). Each is on the pending list. The bandstop's notch at code 16 lies at LO + 32.5 to 51.8 MHz over the crossings, so every crossing needs its own code (Best code on transistors). In scratch loop decks cut from the stability bench, the CMFB loops keep 53.1 deg at fast_cold and 63.8 to 81.6 deg at the other crossings (CMFB phase margin, above).
 
 Benches
 -------
@@ -404,7 +410,7 @@ CI over its time limit again
    - The bandstop bench (signoff/bandstop.toml, three corners and three more for its layout fault) took 693 CPU s at tt with its 20 ps ceiling at ngspice's default tolerances; with the chain's step control (trtol 7 under a 100 ps ceiling, reltol 3e-3, KLU) about a third of the wall time in the same batch (both runs with the capacitors under 0.1 fF left out, below), with the notch moved from LO + 40.527 to 40.501 MHz, its depth from 15.231 to 15.251 dB and the loss from 1.797 to 1.793 dB. It now uses that step control.
    - Eight runs of the 0.3 us deck side by side took 160 s each against 119 s alone: 1.35 times as long.
 
-   The clean-clone CI run of commit 7a4a47c (``.ci/run`` in a fresh clone, HOME empty, 2026-12-21, 17:24 to 18:58) was green and took 93.8 minutes of wall time and 551.5 CPU minutes on 8 cores: the drawn core's configuration SIGNOFF PASS (spec 316 s, layout fault 340 s), the chain's spec check 4805 s and its planted power fault 766 s after it. For its first 40 minutes eight best-code runs at nice 19 shared the machine; they were then stopped until its last 15 minutes. Those best-code runs (the window around code 17 at tt with its blocker run, the window around code 9 at fast_hot -40 C, ``make blocker-seeds``) used the netlist without the small capacitors and were stopped for good when the fault showed; none of their figures is recorded, and the crossed corners did not start. Eight short runs took slots before the three startup runs held their locks, so eleven chain runs shared the 8 cores at first; a new store's slots now open 20 s after its first request (STARTUP_GRACE_S in benches/chain.py, with a test), so that the startup runs hold theirs first. The slow_cold startup run ended after about 78 minutes and was the longest; the last short runs ended some minutes before it. The commit after it, which keeps every capacitor and adds the grace, had not finished a whole CI run when this session ended, and the chain figures of the run of 7a4a47c are not used, because of the capacitors above.
+   The clean-clone CI run of commit 7a4a47c (``.ci/run`` in a fresh clone, HOME empty, 2026-12-21, 17:24 to 18:58) was green and took 93.8 minutes of wall time and 551.5 CPU minutes on 8 cores: the drawn core's configuration SIGNOFF PASS (spec 316 s, layout fault 340 s), the chain's spec check 4805 s and its planted power fault 766 s after it. For its first 40 minutes eight best-code runs at nice 19 shared the machine; they were then stopped until its last 15 minutes. Those best-code runs (the window around code 17 at tt with its blocker run, the window around code 9 at fast_hot -40 C, ``make blocker-seeds``) used the netlist without the small capacitors and were stopped for good when the fault showed; none of their figures is recorded, and the crossed corners did not start. Eight short runs took slots before the three startup runs held their locks, so eleven chain runs shared the 8 cores at first; a new store's slots now open 20 s after its first request (STARTUP_GRACE_S in benches/chain.py, with a test), so that the startup runs hold theirs first. The slow_cold startup run ended after about 78 minutes and was the longest; the last short runs ended some minutes before it. The commit after it, which keeps every capacitor and adds the grace, had not finished a whole CI run when this session ended, and the chain figures of the run of 7a4a47c are not used, because of the capacitors above. The CI of commit 6371955 (every capacitor kept, the grace) passed on the project's CI in 6149 s. The clean-clone CI run of commit 725c9c9 (R_O of 80 ohm and R_L of 8 kohm, 2026-12-21, 22:33 to 00:25) was green, with both gain rows met, and took 111.3 minutes of wall time and 607.0 CPU minutes on 8 cores, with thirteen best-code runs at nice 19 on the machine all the while: the drawn core's configuration SIGNOFF PASS (spec 292 s, layout fault 366 s), the chain's spec check 5616 s and its planted power fault 1012 s after it; the startup runs took 32, 36 and 77 minutes (fast_hot, tt, slow_cold).
 
 Confirm window with the passband tones
    For the clean-clone CI run of commit 1222a9e the confirm bench took its centre code from the notch run and gave its neighbours the same three passband tones, read on its 0.5 us window. LO + 1 and LO + 3 MHz are not on that window's 2 MHz grid, and their spill into the LO + 40 MHz bin moved the loss at code 16 to 0.29 dB at tt and 0 dB at fast_hot, against 0 and 0.24 dB with the leakage alone (confirm bench, extracted core, CI runs of 1222a9e and bf2c1b1). The confirm bench runs its three codes with the leakage alone again; the 0.29 / 0.58 / 0 dB of that run are void. With the present step control (trtol 7, 100 ps) and the leakage alone it reads 0.20 dB at tt (codes 15 to 17 at -31.18, -31.54 and -31.74 dB; signoff sim, extracted core, 2026-12-21), so the loss moves by about 0.2 dB with the step control too.

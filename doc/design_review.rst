@@ -71,12 +71,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Rejection is set by the sections' depth and was 4 to 7 dB short at code 16; no code recovers it.
      - high
      - bpf_in with 340 um switches and 407 pF, R_O of 80 ohm, R_L of 8 kohm (107 ohm and 4 kohm until Gain after the bandstop, design notes), C_n of 10 pF, bpf_out with 70 um switches and 50 pF; bandstop, R_O and bpf_out benched together (R20).
-     - Notch bench at each corner's best code (Best code on transistors, the best-code records). At code 16 the chain gives 42.5 dB at tt, 41.8 dB at slow_cold and 40.3 dB at fast_hot (notch bench, extracted core, clean-clone CI run of 2026-12-20). Chain windows (notch bench, extracted core): 39.6 to 40.1 dB at fast_hot codes 11 to 13 and 42.4 to 43.0 dB at slow_cold codes 17 to 19; 43.8 dB at tt, code 16, on the schematic core.
+     - Notch bench at each corner's best code (Best code on transistors, the best-code records). At code 16 the chain gives 42.5 dB at tt, 41.8 dB at slow_cold and 40.3 dB at fast_hot (notch bench, extracted core, clean-clone CI run of 2026-12-20). Chain windows (notch bench, extracted core): 39.6 to 40.1 dB at fast_hot codes 11 to 13 and 42.4 to 43.0 dB at slow_cold codes 17 to 19; 43.8 dB at tt, code 16, on the schematic core. On commit 725c9c9 (R_O of 80 ohm, R_L of 8 kohm) at each corner's best code: 41.99 dB at tt (code 17), 42.15 dB at slow_cold (20), 39.41 dB at fast_hot (16), 37.48 dB at slow_cold 85 C (27) and 37.48 dB at slow_hot, under the 38 dB aimed for; the other crossings 38.26 to 46.82 dB, fast_cold's window unfinished (Best code on transistors, 2026-12-22).
    * - R11
      - The gm stage compresses under the leakage: 1.71 dB at tt, 1.08 at slow_cold, 1.78 at fast_hot at code 16.
      - high
      - Switched nodes at vsw (0.3 vdd) so the gm units' sinks stay saturated at the leakage's trough; bpf_in's rejection raised to 15.4 to 16.8 dB, which holds X near 0.27 V peak.
-     - Blocker bench at each corner's best code (best-code records), with the peak swing at X; ``make blocker-seeds`` over the eight seeds. At code 16 on the extracted core 0.42 dB at tt, 0.40 dB at slow_cold and 0.81 dB at fast_hot, with 0.28, 0.22 and 0.29 V peak at X (blocker bench, clean-clone CI run of 2026-12-20); 0.89 dB at fast_hot code 7 and 0.42 dB at slow_cold code 18 on the schematic core, above the 0.7 dB aimed for at fast_hot after four recorded attempts (design notes); on the extracted core the blocker bench at a best code was not reached (Best code on transistors), and ``make blocker-seeds`` was not run.
+     - Blocker bench at each corner's best code (best-code records), with the peak swing at X; ``make blocker-seeds`` over the eight seeds. At code 16 on the extracted core 0.42 dB at tt, 0.40 dB at slow_cold and 0.81 dB at fast_hot, with 0.28, 0.22 and 0.29 V peak at X (blocker bench, clean-clone CI run of 2026-12-20); 0.89 dB at fast_hot code 7 and 0.42 dB at slow_cold code 18 on the schematic core, above the 0.7 dB aimed for at fast_hot after four recorded attempts (design notes); on the extracted core the blocker bench at a best code was not reached (Best code on transistors), and ``make blocker-seeds`` was not run then. On commit 725c9c9 (R_O of 80 ohm, R_L of 8 kohm) the eight seeds at tt, code 16, compress 0.450 to 0.464 dB with 0.286 to 0.294 V peak at X (blocker bench over the seeds, extracted core, 2026-12-22; Best code on transistors).
    * - R12
      - The trim span missed slow_cold at 85 C.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 1.9:1 span leaves fewer than 2 codes at each end.
      - high
      - G spans 55/24 = 2.29:1 with a base of 24 units.
-     - Best-code records at slow_cold 85 C and fast_hot -40 C, and the bandstop bench's notch at two codes a corner. The bandstop bench's notch at codes 16 and 20 at tt (extracted core): 40.47 and 44.42 MHz, 0.99 MHz a code; at slow_cold 85 C 32.62 and 39.87 MHz at codes 16 and 25 (0.81 MHz a code), at fast_hot -40 C 52.02 and 40.56 MHz at codes 16 and 7 (1.27 MHz a code).
+     - Best-code records at slow_cold 85 C and fast_hot -40 C, and the bandstop bench's notch at two codes a corner. The bandstop bench's notch at codes 16 and 20 at tt (extracted core): 40.47 and 44.42 MHz, 0.99 MHz a code; at slow_cold 85 C 32.62 and 39.87 MHz at codes 16 and 25 (0.81 MHz a code), at fast_hot -40 C 52.02 and 40.56 MHz at codes 16 and 7 (1.27 MHz a code). Under the leakage on commit 725c9c9 the chain's best code is 27 at slow_cold 85 C (4 codes from the end) and 9 at fast_hot -40 C (46.82 dB, 9 codes from the end) (make best-code, 2026-12-22).
    * - R18
      - The gain budget did not add up.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The locked rows alone need about 315 CPU minutes.
      - high
      - KLU for the chain transients, a 200 ps ceiling for the startup run, R8's startup fault not built, confirm on a 0.5 us window; one store of chain transients shared by the benches, and every chain run started at once with the startup runs ahead.
-     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine. Chain transients settling 0.4 us (7 % less, figures within 0.03 dB) and the bandstop bench on the chain's step control (about a third of the time, depth within 0.02 dB): 93.8 minutes and 551.5 CPU minutes for commit 7a4a47c, which also left out wiring capacitors under 0.1 fF and so failed three passband runs; they are kept again (design notes, CI over its time limit again). reltol 5e-3 moved the confirm loss by 0.08 dB and looser startup tolerances gave no saving, so neither is used.
+     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine. Chain transients settling 0.4 us (7 % less, figures within 0.03 dB) and the bandstop bench on the chain's step control (about a third of the time, depth within 0.02 dB): 93.8 minutes and 551.5 CPU minutes for commit 7a4a47c, which also left out wiring capacitors under 0.1 fF and so failed three passband runs; they are kept again (design notes, CI over its time limit again). reltol 5e-3 moved the confirm loss by 0.08 dB and looser startup tolerances gave no saving, so neither is used. Commit 725c9c9: 111.3 minutes and 607.0 CPU minutes, with best-code runs at nice 19 beside it (ci_time stays open).
    * - R20
      - R_O lowers the bandstop's depth, so booking its gain to bpf_out alone overstates it.
      - medium

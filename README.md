@@ -18,40 +18,40 @@ Every block is a hand-written SPICE subcircuit of 1.8 V devices, MIM capacitors 
 
 ## Results
 
-Figures of the clean-clone CI run of 2026-12-21 (commit 5a47ee0, `.ci/run` in a fresh clone, 132.6 minutes of wall time with other runs on the machine, 659.7 CPU minutes), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. The commits after it change the scheduling of the short chain runs, add the gm stage's differential loop to the stability bench (its figures below from signoff sim on commit 6d9644c), let the chain transients settle 0.4 us instead of 0.5 us before their windows (gain and rejection moved by at most 0.03 dB at tt, slow_cold and fast_hot in scratch runs of the notch deck, extracted core, 2026-12-21) and give the bandstop bench the chain's step control (notch depth 0.02 dB deeper at tt, scratch runs of the bandstop bench, extracted core, 2026-12-21); design notes, CI over its time limit again. R_O (80 ohm) and R_L (8 kohm) changed after that run (design notes, Gain after the bandstop); the rows from that run were made with 107 ohm and 4 kohm. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
+Figures of the clean-clone CI run of commit 725c9c9 (`.ci/run` in a fresh clone, 2026-12-21, 111.3 minutes of wall time and 607.0 CPU minutes on 8 cores, with best-code runs at nice 19 beside it), unless a row names another run. The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
 
 | figure | specification | result | run, core |
 |---|---|---|---|
-| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.15 dB with R_O of 80 ohm and R_L of 8 kohm (passband bench through signoff sim, 2026-12-21); 11.85 dB with R_O of 107 ohm and R_L of 4 kohm; 14.31 dB with the schematic core | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
-| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | slow_cold 500 MHz 8.29 dB with R_O of 80 ohm and R_L of 8 kohm (passband bench through signoff sim, 2026-12-21); with R_O of 107 ohm and R_L of 4 kohm tt 14.93 / 11.85 / 10.05 dB, slow_cold 13.55 / 10.11 / 7.93 dB, fast_hot 14.39 / 11.78 / 9.98 dB | passband, extracted |
-| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.74 dB tt, 41.91 dB slow_cold, 40.09 dB fast_hot | notch, extracted |
-| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 42.59 to 42.81 dB | notch, extracted |
-| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.45 dB, 0.29 V tt; 0.44 dB, 0.25 V slow_cold; 0.76 dB, 0.31 V fast_hot | blocker, extracted |
-| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.20 dB tt, 0.59 dB slow_cold, 0.09 dB fast_hot | confirm, extracted |
+| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.15 dB; 14.31 dB with the schematic core (R_O of 107 ohm and R_L of 4 kohm then) | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
+| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 15.21 / 12.15 / 10.37 dB; slow_cold 13.84 / 10.44 / 8.29 dB; fast_hot 14.64 / 12.05 / 10.28 dB | passband, extracted |
+| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 41.86 dB tt, 40.97 dB slow_cold, 39.41 dB fast_hot | notch, extracted |
+| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 41.74 to 41.90 dB | notch, extracted |
+| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.45 dB, 0.29 V tt; 0.44 dB, 0.25 V slow_cold; 0.74 dB, 0.31 V fast_hot | blocker, extracted |
+| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.22 dB tt, 0.58 dB slow_cold, 0.07 dB fast_hot | confirm, extracted |
 | power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 55.05 mW | passband, extracted |
-| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.62 dB (open) | passband, extracted |
+| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.61 dB (open) | passband, extracted |
 | start-up settling after a 1 us supply ramp | at most 5 us | 0.87 us tt, 0.87 us slow_cold, 0.65 us fast_hot | startup, extracted |
-| worst phase margin, gm stage loops (each gate, and both in differential mode) and four CMFB loops | at least 45 deg | 64.9 deg tt, 80.2 deg slow_cold, 58.7 deg fast_hot; gm stage differential 87.1 / 80.2 / 90.6 deg | stability, extracted, signoff sim on commit 6d9644c (the CI run read 64.9 / 81.3 / 58.7 deg without the differential loop) |
+| worst phase margin, gm stage loops (each gate, and both in differential mode) and four CMFB loops | at least 45 deg | 64.0 deg tt, 80.3 deg slow_cold, 57.8 deg fast_hot; gm stage differential 87.1 / 80.3 / 90.6 deg | stability, extracted |
 | CMFB low-frequency loop gain | | 26.7 dB tt, 28.4 dB slow_cold, 25.0 dB fast_hot | stability, extracted |
-| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 2.4e-8 tt, 6.4e-8 slow_cold, 0.057 fast_hot | stability, extracted |
-| notch depth of the bandstop with its load, code 16 | at least 14.5 dB (signoff/bandstop.toml) | 16.15 dB tt, 15.92 dB slow_cold, 15.66 dB fast_hot; the planted layout fault 14.02 to 14.38 dB | bandstop bench through signoff sim, extracted, 2026-12-21 |
-| notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.31 MHz and 1.78 dB tt, 37.75 MHz and 2.19 dB slow_cold, 43.64 MHz and 1.81 dB fast_hot | bandstop, extracted, the same runs |
-| switched-node common mode against vsw, worst of codes 0, 16, 31 | within 15 mV | 3.99 mV tt, 10.00 mV slow_cold, 1.95 mV fast_hot | bandstop bench, extracted layout 4, clean-clone CI run of commit 5a47ee0 (signoff/bandstop.toml) |
-| noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.08 dB tt, 3.41 dB slow_cold, 2.96 dB fast_hot | noise, gm stage with stand-ins of the other sections |
+| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 9.5e-9 tt, 7.5e-8 slow_cold, 0.057 fast_hot | stability, extracted |
+| notch depth of the bandstop with its load, code 16 | at least 14.5 dB (signoff/bandstop.toml) | 16.15 dB tt, 15.92 dB slow_cold, 15.66 dB fast_hot; the planted layout fault 14.02 to 14.38 dB | bandstop, extracted (signoff/bandstop.toml) |
+| notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.31 MHz and 1.78 dB tt, 37.75 MHz and 2.19 dB slow_cold, 43.64 MHz and 1.81 dB fast_hot | bandstop, extracted (signoff/bandstop.toml) |
+| switched-node common mode against vsw, worst of codes 0, 16, 31 | within 15 mV | 3.99 mV tt, 10.00 mV slow_cold, 1.95 mV fast_hot | bandstop, extracted (signoff/bandstop.toml) |
+| noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.02 dB tt, 3.34 dB slow_cold, 2.90 dB fast_hot | noise, gm stage with stand-ins of the other sections |
 
-Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, code 16, extracted core, clean-clone CI run of commit 5a47ee0; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):
+Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, code 16, extracted core, the same CI run; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):
 
 | section | gain at LO + 1 MHz | rejection at LO + 40 MHz |
 |---|---|---|
-| source to pins (match and bpf_in) | -0.83 dB | 17.9 dB |
-| gm_stage, pins to X | 17.01 dB | -4.1 dB |
-| bandstop with coupling and R_L, X to Y | -2.95 dB | 15.8 dB |
-| R_O and bpf_out, Y to output | -1.84 dB | 13.1 dB |
-| chain | 11.39 dB (under the leakage) | 42.7 dB |
+| source to pins (match and bpf_in) | -0.82 dB | 17.9 dB |
+| gm_stage, pins to X | 16.98 dB | -4.1 dB |
+| bandstop with coupling and R_L, X to Y | -2.95 dB | 16.6 dB |
+| R_O and bpf_out, Y to output | -1.51 dB | 11.4 dB |
+| chain | 11.70 dB (under the leakage) | 41.9 dB |
 
-Best code on the transistors (`make best-code`, extracted core of layout 4, 2026-12-21; Best code on transistors, in doc/): with the -3 dBm leakage the chain's best code is 17 at tt (42.94 dB), 20 at slow_cold (43.08 dB, 0.47 dB of compression), 15 at fast_hot (40.11 dB, 1.02 dB of compression, over the compression row's 1 dB) and 27 at slow_cold 85 C (38.37 dB, 0.72 dB; 4 codes from the end). The window at fast_hot -40 C, the blocker bench at tt and the crossed corners were not finished. On the first drawn core the bandstop bench put LO + 40 MHz at code 25.2 at slow_cold 85 C and 6.6 at fast_hot -40 C, at 0.81 to 1.27 MHz a code.
+Best code on the transistors (`make best-code` on commit 725c9c9, extracted core of layout 4, 2026-12-22; Best code on transistors, in doc/): with the -3 dBm leakage the chain's best code is 17 at tt (41.99 dB, 0.49 dB of compression), 20 at slow_cold (42.15 dB, 0.47 dB), 16 at fast_hot (39.41 dB, 0.74 dB), 27 at slow_cold 85 C (37.48 dB, under the 38 dB aimed for; 0.72 dB; 4 codes from the end) and 9 at fast_hot -40 C (46.82 dB). At the crossings slow_hot reads 37.48 dB at code 27, also under 38 dB, and the other five 38.26 to 46.82 dB. A window and some blocker runs were not finished; the record lists them. Over the eight seeds at tt and code 16 the passband tone compresses 0.450 to 0.464 dB (blocker bench).
 
-The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 5a47ee0); 1683 x 140 um.
+The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 725c9c9); 1683 x 140 um.
 
 
 ## Running

@@ -336,6 +336,9 @@ What missed there: the clkbuf duty error of 1.13 % at slow_hot, outside the 1 % 
 Benches
 -------
 
+Best-code windows beside the CI
+   Of the best-code windows started at nice 19 beside the clean-clone CI run of 725c9c9 (2026-12-21), three (slow_cold, slow_cold 85 C, fast_hot -40 C) passed the notch bench's 150-minute time-out while they waited for a slot in the store, and benches/chain_crossed.toml gave the crossed windows only 60 minutes. The crossed configuration now has the chain's 150 minutes, and the three windows were started again, reading the runs that the store held. At slow_rc_low and fast_rc_high the first centres (17 and 16) were guessed from the direction of the process and RC corners and lay 7 to 10 codes from the notch (the crossed bandstop bench puts it at LO + 49.5 and 32.9 MHz at code 16); the centres now come from that bench's notch, plus one code for the leakage (Best code on transistors).
+
 Simulator start-up file
    The same passband deck gave 13.21 dB through signoff and 12.65 dB in a plain ngspice call, because signoff's start-up file sets the kit's HSPICE compatibility mode (ngbehavior=hsa). Every bench runs through signoff, and chain.py's own ngspice calls inherit the same start-up file, so all figures use that mode.
 

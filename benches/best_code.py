@@ -19,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import chain
+import measure
 import simlines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,14 +136,14 @@ def main(argv):
             codes = [code for code in window if code not in levels]
             found = simulate(chain_config, ["notch"], args.corner, ats + ["code=" + ",".join(map(str, codes))],
                              out / f"notch_{centre}", cores=len(codes))
-            levels.update({code: figure_of(found, f"rejection_{chain.code_label(code)}_db", code=code) for code in codes})
+            levels.update({code: figure_of(found, f"rejection_{measure.code_label(code)}_db", code=code) for code in codes})
             best = highest_rejection({code: levels[code] for code in window})
             if best == centre or move == MOVES or not 1 <= best <= LAST_CODE - 1:
                 break
             centre = best
         rejection = levels[best]
         found = simulate(chain_config, ["blocker"], args.corner, ats + [f"code={best}"], out / "at_best")
-        compression = figure_of(found, f"compression_{chain.code_label(best)}_db")
+        compression = figure_of(found, f"compression_{measure.code_label(best)}_db")
         swing = figure_of(found, "x_peak_v")
     except (PickError, ValueError, OSError) as error:
         print(f"best_code: {error}", file=sys.stderr)

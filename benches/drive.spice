@@ -4,6 +4,14 @@
 .param amp1=0 f1={flo+1e6} amp2=0 f2={flo+40e6} amp3=0 f3={flo-2e6} amp4=0 f4={flo+3e6}
 .param stop2=1 held=0
 
+* available power of the 100 ohm source: a -40 dBm tone and the -3 dBm leakage
+.param small={sqrt(0.2*pow(10, -4))} leak={sqrt(0.2*pow(10, -0.3))}
+
+* windows of the chain transients: settling, read window, and a second window that much earlier
+.param settle=0.4u window=0.3u earlier=0.1u
+* step ceiling of the chain transients
+.param tmax=40p
+
 * two 50 ohm generators in antiphase
 vgp1 gp1 0 sin(0 {amp1} {f1})
 vgp2 gp2 gp1 sin(0 {amp2} {f2})

@@ -1,91 +1,51 @@
-"""The main job: one passband and one notch transient at 400 MHz LO, no mismatch samples, gain and rejection.
+"""The main job: one passband and one notch run of the chain at 400 MHz LO, code 16, no mismatch samples.
 
     python3 benches/main_job.py [--corner tt] [--out build/sim]
 
-signoff sim exits 1 whenever a row it runs fails, and the notch rows that need the trimmed code print no
-figure until the model and the tester procedure exist. This job fails when a simulation fails (a bench line
-that is not all figures, or a row not measured for any reason but a figure that is not printed), when a row
-fails that is neither a stretch row nor on signoff/pending, or when gain or rejection is missing. A row that
-is on signoff/pending and has no figure is named, as signoff run names it.
+The runs go through signoff sim, which composes them at the corner. The passband run leaves out the
+return-loss tones (rltones=0), so that it is as short as the notch run. The job prints the figures that
+each run's post script wrote, with the run's folder, and fails when a run left no figures: a simulation
+or a measurement that failed. It judges no row; signoff run does.
 """
 
 import argparse
-import fnmatch
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
-
-import simlines
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/nicnotch.toml"
-BENCHES = {"passband": "gain_db", "notch": "rejection_untrimmed_db"}
 SHOWN = {"passband": ["gain_db", "power_mw"], "notch": ["gain_untrimmed_db", "rejection_untrimmed_db"]}
-ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed|not measured)\b(?P<rest>.*)$")
-NO_FIGURE = re.compile(r"no line '\w+ = number' was printed")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class JobError(RuntimeError):
     pass
 
 
-def config_rows(path):
-    """Rows of a configuration and the files it includes: name -> row table."""
-    data = tomllib.loads(path.read_text())
-    rows = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows.update(config_rows(ROOT / name))
-    rows.update({row["name"]: row for row in data.get("spec", [])})
-    return rows
+def run_folder(out, bench, corner):
+    """The one folder in which signoff sim ran the bench at the corner."""
+    found = sorted(path for path in (out / "spec" / bench).glob(f"{corner}_*") if path.is_dir())
+    if len(found) != 1:
+        raise JobError(f"expected one run of {bench} at {corner} under {out / 'spec' / bench}, found {len(found)}")
+    return found[0]
 
 
-def pending_keys(path):
-    keys = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and not line.startswith("#"):
-            keys.append(words[0])
-    return keys
-
-
-def on_pending(row, keys):
-    """A row is pending when a key nicnotch:spec:ROW (or a pattern of it) is listed."""
-    return any(fnmatch.fnmatchcase(f"nicnotch:spec:{row}", key) for key in keys)
-
-
-def judge(lines, rows, keys):
-    """Figures of each bench and the list of troubles, from signoff sim's lines."""
-    figures, troubles, waived = {}, [], []
-    for line in lines:
-        row = ROW_LINE.match(line)
-        if row:
-            name, status, rest = row["row"], row["status"], row["rest"]
-            if name not in rows:
-                troubles.append(f"row {name} is not in the configuration")
-            elif status == "missed" and not (rows[name].get("stretch") or on_pending(name, keys)):
-                troubles.append(f"row {name} missed{rest}")
-            elif status == "not measured":
-                if not NO_FIGURE.search(rest):
-                    troubles.append(f"row {name} not measured, a simulation failed{rest}")
-                elif not on_pending(name, keys):
-                    troubles.append(f"row {name} has no figure and is not on signoff/pending")
-                else:
-                    waived.append(name)
-            continue
-        run = simlines.parse_run(line, BENCHES)
-        if run is None:
-            continue
-        if run.failed:
-            troubles.append(f"bench {run.bench} at {run.corner} failed: {run.text}")
-        else:
-            figures[run.bench] = run.figures
-    for bench, name in BENCHES.items():
-        if name not in figures.get(bench, {}):
-            troubles.append(f"bench {bench} printed no {name}")
-    return figures, troubles, waived
+def figures(folder):
+    """The figures that the post script printed in the run's folder."""
+    path = folder / "post.log"
+    if not path.is_file():
+        raise JobError(f"{folder} holds no post.log: the simulation did not finish (see run.log there)")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise JobError(f"{path}: {line!r} is not a figure") from None
+    return values
 
 
 def main(argv):
@@ -93,33 +53,27 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/sim")
     args = parser.parse_args(argv[1:])
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", args.corner, "--at", "flo=400e6", "--samples", "0",
-               "-j", "2", "--out", args.out]
+    out = ROOT / args.out
+    command = ["signoff", "sim", CONFIG, *SHOWN, "--corner", args.corner, "--at", "flo=400e6", "--at", "rltones=0",
+               "--samples", "0", "-j", "2", "--out", str(out)]
     print("$", " ".join(command), flush=True)
-    lines = []
-    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as run:
-        for line in run.stdout:
-            print(line, end="", flush=True)
-            lines.append(line.rstrip("\n"))
+    done = subprocess.run(command, cwd=ROOT)
     try:
-        if run.returncode not in (0, 1):
-            raise JobError(f"signoff sim exited {run.returncode}")
-        figures, troubles, waived = judge(lines, config_rows(ROOT / CONFIG), pending_keys(ROOT / "signoff" / "pending"))
-        if run.returncode == 1 and not troubles and not waived:
-            raise JobError("signoff sim exited 1 and no row says why")
-    except (JobError, OSError, tomllib.TOMLDecodeError) as error:
+        if done.returncode not in (0, 1):
+            raise JobError(f"signoff sim exited {done.returncode}")
+        print(f"== main job at {args.corner}, 400 MHz LO, code 16, no mismatch samples "
+              "(extracted bandstop core, the other blocks schematic)")
+        for bench, names in SHOWN.items():
+            folder = run_folder(out, bench, args.corner)
+            values = figures(folder)
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise JobError(f"the {bench} run printed no {', '.join(missing)}; see {folder}")
+            for name in names:
+                print(f"{bench}.{name} = {values[name]:.2f}")
+            print(f"   run folder {folder}")
+    except (JobError, OSError) as error:
         print(f"main job: {error}", file=sys.stderr)
-        return 1
-    print(f"== main job at {args.corner}, 400 MHz LO, code 16, no mismatch samples (schematic)")
-    for bench, names in SHOWN.items():
-        for name in names:
-            if name in figures.get(bench, {}):
-                print(f"{bench}.{name} = {figures[bench][name]:.2f}")
-    for name in waived:
-        print(f"row {name}: no figure yet, on signoff/pending")
-    if troubles:
-        for trouble in troubles:
-            print(f"main job: {trouble}", file=sys.stderr)
         return 1
     return 0
 

@@ -17,14 +17,14 @@ xs3n n g3 b1 vss sky130_fd_pr__nfet_01v8 w=340 l=0.15 nf=34 ad=49.3 as=52.2 pd=3
 * cap_mim_m3_2 stacked over cap_mim_m3_1, met3 and met5 on one node and met4
 * on the other; half of the stacks each way round so that both nodes carry
 * the same bottom plate
-xc02a b2 b0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
-xc02b b0 b2 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56
-xc20a b0 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
-xc20b b2 b0 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56
-xc13a b3 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
-xc13b b1 b3 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56
-xc31a b1 b3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
-xc31b b3 b1 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56
+xc02a b2 b0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 mult=56
+xc02b b0 b2 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 mult=56
+xc20a b0 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 mult=56
+xc20b b2 b0 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 mult=56
+xc13a b3 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 mult=56
+xc13b b1 b3 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 mult=56
+xc31a b1 b3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 mult=56
+xc31b b3 b1 sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=56 mult=56
 
 * mim bottom plate, met3 of 56 stacks a node
 cbp0 b0 vss 1p

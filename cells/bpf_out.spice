@@ -15,10 +15,10 @@ xs3n n g3 b1 vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 p
 * C3, 50 pF across each pair: with r_o the section rejects about 12 dB at
 * lo + 40 MHz while the notch leaves its source impedance high there; half of
 * the units each way round so that both nodes carry the same bottom plate
-xc02 b0 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-xc20 b2 b0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-xc13 b1 b3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-xc31 b3 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+xc02 b0 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 mult=14
+xc20 b2 b0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 mult=14
+xc13 b1 b3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 mult=14
+xc31 b3 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 mult=14
 
 * mim bottom plate, about 1 %
 cbp0 b0 vss 260f

@@ -5,10 +5,11 @@
 * kicks of the bpf_in switch edges down at x; the lower local supply moves the inverters
 * towards moderate inversion for more gm per mA
 .subckt gm_stage inp inn outp outn vdd vss
+* mult beside m: each unit draws its own mismatch
 
 * input coupling, 73 pF a side, 5.5 ohm at 400 MHz
-xcin_p inp g_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40
-xcin_n inn g_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40
+xcin_p inp g_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40
+xcin_n inn g_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 mult=40
 
 * inverter, p side: about 18.5 dB from the pins into the bandstop; 62 fingers of 10 um,
 * x on the shared inner drains
@@ -30,10 +31,10 @@ xcx_p outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcx_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * shared supply resistor, about 16 ohm, top near 1.59 V at 12.6 mA
-xrh vdd top vss sky130_fd_pr__res_high_po w=2.85 l=1 m=16
+xrh vdd top vss sky130_fd_pr__res_high_po w=2.85 l=1 m=16 mult=16
 
 * shared ground resistor, about 16 ohm, common-mode degeneration of the nfets
-xrb bot vss vss sky130_fd_pr__res_high_po w=2.85 l=1 m=16
+xrb bot vss vss sky130_fd_pr__res_high_po w=2.85 l=1 m=16 mult=16
 
 * wire
 cw_gp g_p vss 20f

@@ -12,6 +12,7 @@ xoff line en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .ends
 
 .subckt gmbias iref trim0 trim1 trim2 trim3 trim4 ptail ptail0 ptail1 ptail2 ptail3 ptail4 en0 en1 en2 en3 en4 dis0 dis1 dis2 dis3 dis4 vcm vsw vdd vss
+* mult beside m: each unit draws its own mismatch
 
 * iref mirror, 20 uA into the pmos diode
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -35,12 +36,12 @@ xdiv2 vsw vsw_tap vss sky130_fd_pr__res_high_po w=0.35 l=19
 xdiv3 vsw_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=95
 * vcm, vdd/4, for y and the output: the same chain ten times, about 6 kohm, so that y and vcm settle
 * through r_l and c_n in well under a microsecond
-xdivm0 vdd divm1 vss sky130_fd_pr__res_high_po w=0.35 l=133 m=10
-xdivm1 divm1 vcm_tap vss sky130_fd_pr__res_high_po w=0.35 l=133 m=10
-xdivm2 vcm_tap vcm vss sky130_fd_pr__res_high_po w=0.35 l=19 m=10
-xdivm3 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=95 m=10
-xdec_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-xdec_vsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xdivm0 vdd divm1 vss sky130_fd_pr__res_high_po w=0.35 l=133 m=10 mult=10
+xdivm1 divm1 vcm_tap vss sky130_fd_pr__res_high_po w=0.35 l=133 m=10 mult=10
+xdivm2 vcm_tap vcm vss sky130_fd_pr__res_high_po w=0.35 l=19 m=10 mult=10
+xdivm3 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=95 m=10 mult=10
+xdec_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 mult=5
+xdec_vsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 
 * wire
 cw_ptail ptail vss 20f

@@ -9,8 +9,8 @@ xbias iref trim0 trim1 trim2 trim3 trim4 ptail ptail0 ptail1 ptail2 ptail3 ptail
 xbpo rfout_p rfout_n gc0 gc1 gc2 gc3 vss bpf_out
 
 * coupling, 14.5 pF a side, bottom plate on x
-xcc_p xc_p x_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
-xcc_n xc_n x_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+xcc_p xc_p x_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 mult=8
+xcc_n xc_n x_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 mult=8
 
 * r_l, 8 kohm: a high load keeps the divider at y near unity
 xrl_p y_p vcm vss sky130_fd_pr__res_high_po w=1.41 l=33.7

@@ -3,7 +3,9 @@
 Magic writes one device a gate finger, resistor strip or MIM unit, so the drawn bandstop holds over a thousand
 devices where its schematic holds about two hundred, and a chain transient would take several times as long. Copies
 on the same nets with the same sizes are one device with m in ngspice (currents, charges and junctions scale with m),
-so folding them changes no figure. Resistors are cheap to simulate and are left as drawn. Dummies with every terminal on one net are left out. A FET's drain and source may come in either order; junction areas are averaged
+so folding them changes no figure. m alone leaves the kit's mismatch at one copy's sigma, drawn once for all of
+them; the kit divides it by sqrt(mult), so a folded line carries mult=N beside m=N, and its one draw has the spread
+of N copies drawn apart. Resistors are cheap to simulate and are left as drawn. Dummies with every terminal on one net are left out. A FET's drain and source may come in either order; junction areas are averaged
 over the copies, which keeps their sum.
 
     python3 layout/merge.py IN.spice OUT.spice
@@ -54,7 +56,7 @@ def number(text):
 
 def key_of(nodes, model, values):
     """The device's identity, with a FET's drain and source in a fixed order, and whether they were swapped."""
-    sizes = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTIONS and key != "m"))
+    sizes = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTIONS + ("m", "mult")))
     if "fet" in model:
         if len(nodes) != 4:
             raise NetlistError(f"a FET with {len(nodes)} nodes")
@@ -80,6 +82,8 @@ def fold(lines):
             continue  # a dummy with every terminal on one net carries nothing
         key, swapped = key_of(nodes, model, values)
         copies = number(values.get("m", "1"))
+        if number(values.get("mult", values.get("m", "1"))) != copies:
+            raise NetlistError(f"mult differs from m, copies that share a draw: {line}")
         junction = {key_: number(values[key_]) * copies for key_ in JUNCTIONS if key_ in values}
         if swapped:
             junction = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key_]: value for key_, value in junction.items()}
@@ -103,7 +107,7 @@ def fold(lines):
         words = [entry["name"], *nodes, model, *(f"{key}={value}" for key, value in sizes)]
         words += [f"{key}={value / entry['copies']:.6g}" for key, value in entry["junction"].items()]
         if entry["copies"] != 1:
-            words.append(f"m={entry['copies']:g}")
+            words += [f"mult={entry['copies']:g}", f"m={entry['copies']:g}"]
         text.append(" ".join(words))
     return text
 

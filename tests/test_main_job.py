@@ -1,48 +1,42 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import main_job  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
-ROWS = {"gain_typical": {}, "gain": {}, "power": {}, "return_loss": {"stretch": True}, "rejection": {},
-        "model_agreement": {}}
-PENDING = ["nicnotch:spec:rejection", "nicnotch:spec:model_agreement", "return_loss"]
+
+def run(out, bench, text, corner="tt"):
+    folder = out / "spec" / bench / f"{corner}_flo_400000000.0"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "post.log").write_text(text)
+    return folder
 
 
-def lines():
-    return (CASES / "main_job_sim.txt").read_text().splitlines()
+def test_figures_of_a_finished_run(tmp_path):
+    folder = run(tmp_path, "notch", "gain_untrimmed_db = 11.5\nnote: moved +0.0004\nrejection_untrimmed_db = 41.87\n")
+    assert main_job.run_folder(tmp_path, "notch", "tt") == folder
+    assert main_job.figures(folder) == {"gain_untrimmed_db": 11.5, "rejection_untrimmed_db": 41.87}
 
 
-def test_a_working_chain_with_pending_rows_passes():
-    figures, troubles, waived = main_job.judge(lines(), ROWS, PENDING)
-    assert troubles == []
-    assert figures["passband"]["gain_db"] == 13.143
-    assert figures["notch"]["rejection_untrimmed_db"] == 30.148
-    assert waived == ["rejection", "model_agreement"]
+def test_a_run_that_did_not_finish_fails(tmp_path):
+    folder = run(tmp_path, "passband", None)
+    with pytest.raises(main_job.JobError, match="no post.log"):
+        main_job.figures(folder)
 
 
-def test_a_row_without_figure_off_the_pending_list_fails():
-    _, troubles, _ = main_job.judge(lines(), ROWS, PENDING[1:])
-    assert len(troubles) == 1 and "rejection" in troubles[0]
+def test_a_garbled_figure_fails(tmp_path):
+    folder = run(tmp_path, "passband", "gain_db = eleven\n")
+    with pytest.raises(main_job.JobError, match="not a figure"):
+        main_job.figures(folder)
 
 
-def test_a_failed_simulation_fails():
-    broken = [line for line in lines() if not line.startswith("notch ")]
-    broken.insert(1, "notch tt flo=400000000.0: chain.py notch: ngspice run notch failed: exit 1")
-    broken = [line.replace("no line 'rejection_db = number' was printed", "ngspice run notch failed") for line in broken]
-    _, troubles, _ = main_job.judge(broken, ROWS, PENDING)
-    assert any("bench notch" in trouble and "failed" in trouble for trouble in troubles)
-    assert any("printed no rejection_untrimmed_db" in trouble for trouble in troubles)
-    assert any("a simulation failed" in trouble for trouble in troubles)
-
-
-def test_a_missed_row_fails_unless_stretch_or_pending():
-    missed = [line.replace("row gain_typical, met", "row gain_typical, missed") for line in lines()]
-    _, troubles, _ = main_job.judge(missed, ROWS, PENDING)
-    assert len(troubles) == 1 and "gain_typical" in troubles[0]
-    _, troubles, _ = main_job.judge(missed, ROWS, PENDING + ["nicnotch:spec:gain_*"])
-    assert troubles == []
-    # return_loss is missed in the case and is a stretch row
-    _, troubles, _ = main_job.judge(lines(), {**ROWS, "return_loss": {}}, [])
-    assert any("return_loss" in trouble for trouble in troubles)
+def test_no_run_or_two_runs_fail(tmp_path):
+    with pytest.raises(main_job.JobError, match="found 0"):
+        main_job.run_folder(tmp_path, "notch", "tt")
+    run(tmp_path, "notch", "", corner="tt")
+    (tmp_path / "spec" / "notch" / "tt_flo_500000000.0").mkdir()
+    with pytest.raises(main_job.JobError, match="found 2"):
+        main_job.run_folder(tmp_path, "notch", "tt")

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -196,3 +197,210 @@ def test_peak_departure_garbled():
     bad[700] = numpy.nan
     with pytest.raises(measure.MeasureError):
         measure.peak_departure_v(time, [side, bad], 0.5e-6, 1.5e-6)
+
+
+# windowed tones and the two-window check
+
+def two_tones(stop=0.7e-6, step=20e-12):
+    time = uneven_time(stop, step)
+    wave = 0.3 * numpy.cos(2 * math.pi * 401e6 * time - 0.5) + 0.2 * numpy.cos(2 * math.pi * 440e6 * time) + 0.7
+    return time, wave
+
+
+def test_windowed_tone_reads_each_of_two_tones():
+    time, wave = two_tones()
+    found = measure.windowed_tone(time, wave, 401e6, 0.4e-6, 0.7e-6)
+    assert abs(found) == pytest.approx(0.3, rel=2e-4)
+    assert numpy.angle(found) == pytest.approx(-0.5, abs=1e-3)
+    assert abs(measure.windowed_tone(time, wave, 440e6, 0.4e-6, 0.7e-6)) == pytest.approx(0.2, rel=2e-4)
+    # 39 MHz off, outside the main lobe of a 0.3 us window: read about 90 dB down
+    assert abs(measure.windowed_tone(time, 0.2 * numpy.cos(2 * math.pi * 440e6 * time), 401e6, 0.4e-6, 0.7e-6)) < 1e-5
+
+
+def test_windowed_tone_window_outside_the_data_fails():
+    time, wave = two_tones()
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        measure.windowed_tone(time, wave, 401e6, 0.5e-6, 0.8e-6)
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        measure.windowed_tone(time[time > 0.35e-6], wave[time > 0.35e-6], 401e6, 0.3e-6, 0.6e-6)
+
+
+def test_two_windows_agree_on_a_settled_tone():
+    time, wave = two_tones()
+
+    def gain(start, stop):
+        return 20 * math.log10(abs(measure.windowed_tone(time, wave, 401e6, start, stop)))
+    value, drift = measure.two_windows(gain, 0.4e-6, 0.3e-6, 0.1e-6, 0.05, "gain_db")
+    assert value == pytest.approx(20 * math.log10(0.3), abs=1e-3)
+    assert abs(drift) < 1e-3
+
+
+def test_two_windows_fail_on_a_tone_still_settling():
+    time = uneven_time(0.7e-6, 20e-12)
+    wave = 0.3 * (1 - 0.5 * numpy.exp(-time / 0.2e-6)) * numpy.cos(2 * math.pi * 401e6 * time)
+
+    def gain(start, stop):
+        return 20 * math.log10(abs(measure.windowed_tone(time, wave, 401e6, start, stop)))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.two_windows(gain, 0.4e-6, 0.3e-6, 0.1e-6, 0.05, "gain_db")
+
+
+def test_two_windows_before_the_data_or_past_it_fail():
+    time, wave = two_tones()
+    late = time >= 0.35e-6
+
+    def gain(start, stop):
+        return 20 * math.log10(abs(measure.windowed_tone(time[late], wave[late], 401e6, start, stop)))
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        measure.two_windows(gain, 0.4e-6, 0.3e-6, 0.1e-6, 0.05, "gain_db")
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        measure.two_windows(gain, 0.45e-6, 0.3e-6, 0.1e-6, 0.05, "gain_db")
+    with pytest.raises(measure.MeasureError, match="second window"):
+        measure.two_windows(gain, 0.4e-6, 0.3e-6, 0.5e-6, 0.05, "gain_db")
+
+
+# start-up against the run from the operating point
+
+def test_settle_stuck_in_a_wrong_state():
+    # flat and settled, but at 0.9 V where the run from the operating point rests at 0.45 V
+    time = numpy.linspace(0, 10e-6, 200001)
+    stuck = numpy.where(time < 1e-6, 0.9 * time / 1e-6, 0.9) + 0.02 * numpy.sin(2 * math.pi * 250e6 * time)
+    found, reason = measure.settle_us(time, stuck, 4e-9, 1e-6)
+    assert found == 0.0 and reason is None
+    found, reason = measure.settle_us(time, stuck, 4e-9, 1e-6, reference=0.45)
+    assert found == pytest.approx(9.0, abs=1e-6) and "operating point" in reason
+
+
+def test_settle_within_two_percent_of_the_operating_point():
+    time, wave = settling_wave(0.5e-6)
+    found, reason = measure.settle_us(time, wave, 4e-9, 1e-6, reference=0.45 * 1.015)
+    assert reason is None and found == pytest.approx(0.5 * math.log(50), abs=0.02)
+    found, reason = measure.settle_us(time, wave, 4e-9, 1e-6, reference=0.45 * 1.03)
+    assert reason and found == pytest.approx(9.0, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_us(time, wave, 4e-9, 1e-6, reference=float("nan"))
+
+
+# post scripts
+
+def write_table(path, time, waves):
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(waves) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{value:.12g}" for value in [moment, *(wave[index] for wave in waves.values())]) + "\n")
+
+
+def write_settings(place, **values):
+    (place / "settings.txt").write_text("".join(f"{name} {value:g}\n" for name, value in values.items()))
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def notch_run(place, code=16, pass_gain=4.0, notch_gain=0.04):
+    """A notch run with known gains: the passband tone 12.04 dB, the leakage 40 dB below it."""
+    time = numpy.arange(0, 0.7e-6 + 1e-13, 20e-12)
+    small, leak = 4.472e-3, 0.3166
+    source = small * numpy.cos(2 * math.pi * 401e6 * time) + leak * numpy.cos(2 * math.pi * 440e6 * time)
+    out = pass_gain * small * numpy.cos(2 * math.pi * 401e6 * time) + notch_gain * leak * numpy.cos(2 * math.pi * 440e6 * time)
+    pins, x, y = source / 2, 4 * source / 2, out / 0.5
+    write_table(place / "notch.txt", time, {"vout": out, "vopen": 2 * source, "vpins": pins, "vx": x, "vy": y})
+    write_settings(place, flo=400e6, small=4.472e-3, leak=0.3166, code=code, settle=0.4e-6, window=0.3e-6, earlier=0.1e-6)
+
+
+def test_post_notch_known_answer(tmp_path, capsys):
+    notch_run(tmp_path)
+    measure.post_notch(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["gain_untrimmed_db"] == pytest.approx(12.04, abs=0.01)
+    assert found["rejection_untrimmed_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["code_untrimmed"] == 16
+    assert found["budget_bpf_in_pass_db"] == pytest.approx(-6.02, abs=0.01)
+    assert found["budget_gm_stage_pass_db"] == pytest.approx(12.04, abs=0.01)
+    assert found["budget_bandstop_rejection_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["budget_bpf_out_pass_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_post_notch_names_another_code(tmp_path, capsys):
+    notch_run(tmp_path, code=14)
+    measure.post_notch(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["code"] == 14 and "rejection_code14_db" in found
+
+
+def test_post_notch_missing_or_garbled_settings_fail(tmp_path):
+    notch_run(tmp_path)
+    (tmp_path / "settings.txt").write_text("flo 400e6\ncode sixteen\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.post_notch(tmp_path)
+    (tmp_path / "settings.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="settings.txt"):
+        measure.post_notch(tmp_path)
+
+
+def confirm_runs(place, levels, centre=16):
+    time = numpy.arange(0, 0.5e-6 + 1e-13, 20e-12)
+    source = 0.3166 * numpy.cos(2 * math.pi * 440e6 * time)
+    for name, gain in zip(("below", "centre", "above"), levels):
+        write_table(place / f"confirm_{name}.txt", time, {"vout": gain * source, "vopen": 2 * source})
+    write_settings(place, flo=400e6, small=4.472e-3, leak=0.3166, code=centre, settle=0.4e-6, window=0.1e-6, earlier=0.1e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.01, 0.02, 0.03), (0.03, 0.02, 0.01)])
+def test_post_confirm_loss_against_the_least_in_both_orders(tmp_path, capsys, levels):
+    confirm_runs(tmp_path, levels)
+    measure.post_confirm(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["loss_untrimmed_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_post_confirm_at_the_end_of_the_range_fails(tmp_path):
+    confirm_runs(tmp_path, (0.01, 0.02, 0.03), centre=31)
+    with pytest.raises(measure.MeasureError, match="neighbour"):
+        measure.post_confirm(tmp_path)
+
+
+def test_main_without_a_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "notch"]) == 1
+    assert measure.main(["measure.py", "nothing"]) == 2
+
+
+def blocker_runs(place, alone_gain=4.0, loud_gain=3.6):
+    """The tone alone and under the leakage: 0.915 dB of compression, the leakage 40 dB below the tone alone."""
+    time = numpy.arange(0, 0.7e-6 + 1e-13, 20e-12)
+    small, leak = 4.472e-3, 0.3166
+    tone_wave = small * numpy.cos(2 * math.pi * 401e6 * time)
+    leak_wave = leak * numpy.cos(2 * math.pi * 440e6 * time)
+    gate = numpy.where(numpy.sin(2 * math.pi * 400e6 * time) > 0, 1.8, 0.0)
+    write_table(place / "blocker_off.txt", time, {"vout": alone_gain * tone_wave, "vopen": 2 * tone_wave})
+    x_side = 0.85 + 0.25 * numpy.cos(2 * math.pi * 440e6 * time)
+    write_table(place / "blocker_on.txt", time, {
+        "vout": loud_gain * tone_wave + 0.04 * leak_wave, "vopen": 2 * (tone_wave + leak_wave), "vx_p": x_side,
+        "vx_n": 1.7 - x_side, "vgate": gate, "vdrain": 0.5 + 0 * time, "vsource": 0.6 + 0 * time,
+        "vres": 0.3 * numpy.cos(2 * math.pi * 40e6 * time)})
+    write_settings(place, flo=400e6, small=4.472e-3, leak=0.3166, code=16, settle=0.4e-6, window=0.3e-6, earlier=0.1e-6)
+
+
+def test_post_blocker_known_answer_and_sign(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    blocker_runs(tmp_path)
+    measure.post_blocker(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["compression_untrimmed_db"] == pytest.approx(20 * math.log10(4.0 / 3.6), abs=1e-3)
+    assert found["blocker_rejection_untrimmed_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["x_peak_v"] == pytest.approx(0.25, rel=1e-2)
+    assert found["node_peak_v"] == pytest.approx(0.15, rel=1e-3)
+    assert found["switch_vgs_min_v"] == pytest.approx(1.2, abs=1e-6)
+    blocker_runs(tmp_path, alone_gain=3.6, loud_gain=4.0)
+    measure.post_blocker(tmp_path)
+    assert figures(capsys.readouterr().out)["compression_untrimmed_db"] == pytest.approx(-0.915, abs=1e-3)
+
+
+def test_post_blocker_without_the_loud_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    blocker_runs(tmp_path)
+    (tmp_path / "blocker_on.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="blocker_on.txt"):
+        measure.post_blocker(tmp_path)

@@ -51,6 +51,23 @@ def test_capacitors_fold_resistors_and_wires_pass():
     assert "Cw0 a vss 1.5e-15" in out
 
 
+def test_a_folded_line_draws_as_its_copies():
+    lines = [f"X{i} d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5" for i in range(8)]
+    lines += ["X9 d g t b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5"]
+    lines += [f"X{10 + i} t u sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=2 mult=2" for i in range(3)]
+    folded, single, caps = [dict(word.split("=") for word in line.split() if "=" in word)
+                            for line in devices(merge.fold(lines))]
+    assert (folded["m"], folded["mult"]) == ("8", "8")
+    assert "m" not in single and "mult" not in single
+    assert (caps["m"], caps["mult"]) == ("6", "6")
+
+
+def test_copies_that_share_a_draw_fail():
+    with pytest.raises(merge.NetlistError):
+        merge.fold(["X1 d g s b sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4",
+                    "X2 d g s b sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=1"])
+
+
 def test_spice_suffixes():
     assert merge.number("4.75752k") == pytest.approx(4757.52)
     assert merge.number("2u") == pytest.approx(2e-6)

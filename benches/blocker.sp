@@ -1,0 +1,51 @@
+nicnotch blocker: a passband tone without and with the leakage, at the code
+.include $ROOT/cells/nicnotch.spice
+.include $ROOT/benches/drive.spice
+vvdd vdd 0 {vdd}
+.param code=16 amp1={small} amp2=0
+.csparam flo={flo}
+.csparam small={small}
+.csparam leak={leak}
+.csparam code={code}
+.csparam settle={settle}
+.csparam window={window}
+.csparam earlier={earlier}
+
+.save v(rfout_p) v(rfout_n) v(gp5) v(gn5) v(xdut.x_p) v(xdut.x_n) v(xdut.gb0) v(xdut.xc_p) v(xdut.xbs.p0) v(xdut.xbs.p2)
+.tran 20p {settle+window} {settle-earlier-10n} {tmax}
+.options method=trap reltol=3e-3 trtol=20
+.options klu
+
+.control
+echo "flo $&flo" > settings.txt
+echo "small $&small" >> settings.txt
+echo "leak $&leak" >> settings.txt
+echo "code $&code" >> settings.txt
+echo "settle $&settle" >> settings.txt
+echo "window $&window" >> settings.txt
+echo "earlier $&earlier" >> settings.txt
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* tone alone
+run
+let vout = v(rfout_p) - v(rfout_n)
+let vopen = v(gp5) - v(gn5)
+wrdata blocker_off.txt vout vopen
+
+* tone under the leakage
+alterparam amp2 = $&leak
+reset
+run
+let vout = v(rfout_p) - v(rfout_n)
+let vopen = v(gp5) - v(gn5)
+let vx_p = v(xdut.x_p)
+let vx_n = v(xdut.x_n)
+let vgate = v(xdut.gb0)
+let vdrain = v(xdut.xc_p)
+let vsource = v(xdut.xbs.p0)
+let vres = v(xdut.xbs.p0) - v(xdut.xbs.p2)
+wrdata blocker_on.txt vout vopen vx_p vx_n vgate vdrain vsource vres
+.endc
+.end

@@ -56,7 +56,7 @@ The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS m
 
 ## Running
 
-The main job simulates one passband and one notch transient at 400 MHz LO and the typical corner, without mismatch samples, and prints the gain and the rejection at the untrimmed code 16:
+The main job builds what it needs on a fresh clone (a venv with the klayout module, the bandstop core's GDS and its extraction), then simulates one passband and one notch run at tt, 400 MHz LO and the untrimmed code 16, without mismatch samples, and prints the gain, the power and the rejection with each run's folder. It fails when a run leaves no figures:
 
     make sim
 
@@ -65,6 +65,8 @@ The tests (the measurement code's own tests, then `signoff run` on every configu
     make test
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the design machines and run by CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items, signoff/pending, which CI prints. `.ci/run` installs the Python packages of requirements.txt (numpy, pytest, klayout) in a venv, draws and extracts the bandstop core, runs `make test`, and prints its wall time and its CPU time. ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT` are taken from the machine.
+
+Every chain bench is a plain ngspice deck in benches/ around benches/drive.spice, and each run simulates all that it reads. A deck that compares two states of the chain (blocker's tone without and with the leakage, confirm's three codes) runs them as consecutive analyses. benches/measure.py, run by signoff after each run, reads the deck's waveforms and prints the figures, each read over its window and again over the window 0.1 us earlier; a run whose two readings differ by more than 0.05 dB (0.3 dB for a rejection, 0.02 dB for confirm's loss) fails. signoff schedules the runs (`make test JOBS=n`, the machine's cores by default).
 
 | target | does |
 |---|---|
@@ -76,6 +78,7 @@ The tests (the measurement code's own tests, then `signoff run` on every configu
 | `make blocker-seeds` | the blocker bench over the eight mismatch seeds at tt |
 | `make crossed` | each block bench at the six crossed corners, into build/crossed.md |
 | `make blocks`, `make sweep-notch` | block benches, and the bandstop bench at codes 0, 16 and 31 |
+| `make folded-mismatch` | the spread of one kit device line with m, with m and mult, and of separate copies |
 
 ## Ports
 
@@ -108,7 +111,7 @@ The code switches unit groups of each gm cell on and off, so G follows 24 + code
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
 | layout/ | the bandstop core's klayout.db script and its kit layer helpers, the extraction settings, the merge of parallel copies, the PNG script |
-| benches/ | chain benches (`chain.py` composes and runs their decks; a chain transient that two benches ask for is run once, in build/runs), the testbench include `drive.spice`, the measurement code, best-code, crossed-corner and seed tools, block benches in benches/blocks/ |
+| benches/ | chain decks (passband, notch, confirm, blocker, startup, ring-down, noise) and their testbench include `drive.spice`, the measurement code and post script `measure.py`, the stability bench's loop cuts `stability.py`, the main job, best-code, crossed-corner and seed tools, block benches in benches/blocks/ |
 | signoff/ | nicnotch.toml (the chain), bandstop.toml (the drawn core), the locked limits, the list of open items |
 | tests/ | tests of the measurement code, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 | doc/ | design review, design notes, best-code records, the layout picture |

@@ -1,6 +1,8 @@
 nicnotch blocker: a passband tone without and with the leakage, at the code
 .include $ROOT/cells/nicnotch.spice
 .include $ROOT/benches/drive.spice
+* under mismatch the passband tone's image at lo - 1 mhz, 2 mhz off, needs the 1 us dft on the 1 mhz grid
+.param length={mc_mm_switch ? 1u : window}
 vvdd vdd 0 {vdd}
 .param code=16 amp1={small} amp2=0
 .csparam flo={flo}
@@ -8,12 +10,13 @@ vvdd vdd 0 {vdd}
 .csparam leak={leak}
 .csparam code={code}
 .csparam settle={settle}
-.csparam window={window}
+.csparam length={length}
+.csparam mismatch={mc_mm_switch}
 .csparam earlier={earlier}
 
 .save v(rfout_p) v(rfout_n) v(gp5) v(gn5) v(xdut.x_p) v(xdut.x_n) v(xdut.gb0) v(xdut.xc_p) v(xdut.xbs.p0) v(xdut.xbs.p2)
-.tran 20p {settle+window} {settle-earlier-10n} {tmax}
-.options method=trap reltol=3e-3 trtol=20
+.tran 20p {settle+length} {settle-earlier-10n} {tmax}
+.options method=trap reltol=3e-3 trtol=7
 .options klu
 
 .control
@@ -22,7 +25,8 @@ echo "small $&small" >> settings.txt
 echo "leak $&leak" >> settings.txt
 echo "code $&code" >> settings.txt
 echo "settle $&settle" >> settings.txt
-echo "window $&window" >> settings.txt
+echo "window $&length" >> settings.txt
+echo "mismatch $&mismatch" >> settings.txt
 echo "earlier $&earlier" >> settings.txt
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,7 @@ vvdd vdd 0 {vdd}
 
 .save v(rfout_p) v(rfout_n) v(gp5) v(gn5)
 .tran 20p {settle+cwindow} {settle-earlier-10n} {tmax}
-.options method=trap reltol=3e-3 trtol=20
+.options method=trap reltol=3e-3 trtol=7
 .options klu
 
 .control

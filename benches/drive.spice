@@ -10,7 +10,7 @@
 * windows of the chain transients: settling, read window, and a second window that much earlier
 .param settle=0.4u window=0.3u earlier=0.1u
 * step ceiling of the chain transients
-.param tmax=40p
+.param tmax=10p
 
 * two 50 ohm generators in antiphase
 vgp1 gp1 0 sin(0 {amp1} {f1})

@@ -316,6 +316,17 @@ def level_db(table, wave, freq, start, stop, amplitude, reader=windowed_tone):
     return gain_db(reader(table["time"], column(table, wave), freq, start, stop), amplitude)
 
 
+def passband_reader(values):
+    """Under mismatch the passband tone's image at LO - 1 MHz lies 2 MHz off, which no 0.3 us window parts from
+    it, so seeded runs read both on the 1 MHz grid with a plain DFT over 1 us; other runs use Blackman-Harris."""
+    mismatch = values.get("mismatch", 0.0)
+    if mismatch not in (0.0, 1.0):
+        raise MeasureError(f"mismatch is {mismatch:g}, neither 0 nor 1")
+    if mismatch and abs(setting(values, "window") - 1e-6) > 1e-12:
+        raise MeasureError("a run under mismatch needs the 1 us window")
+    return tone if mismatch else windowed_tone
+
+
 def checked(name, read, values, tolerance, length=None):
     """A figure over the deck's window, shown with its drift against the window 0.1 us earlier."""
     settle, earlier = setting(values, "settle"), setting(values, "earlier")
@@ -359,19 +370,20 @@ def post_notch(place):
     table = read_table(Path(place) / "notch.txt")
     flo, label = setting(values, "flo"), code_label(setting(values, "code"))
     amplitude = {flo + 1e6: setting(values, "small"), flo + 40e6: setting(values, "leak")}
-    checked(f"gain_{label}_db", lambda a, b: level_db(table, "vout", flo + 1e6, a, b, amplitude[flo + 1e6]), values,
-            GAIN_TOLERANCE_DB)
+    reader = passband_reader(values)
+    checked(f"gain_{label}_db", lambda a, b: level_db(table, "vout", flo + 1e6, a, b, amplitude[flo + 1e6], reader),
+            values, GAIN_TOLERANCE_DB)
 
     def rejection(a, b):
-        return (level_db(table, "vout", flo + 1e6, a, b, amplitude[flo + 1e6])
-                - level_db(table, "vout", flo + 40e6, a, b, amplitude[flo + 40e6]))
+        return (level_db(table, "vout", flo + 1e6, a, b, amplitude[flo + 1e6], reader)
+                - level_db(table, "vout", flo + 40e6, a, b, amplitude[flo + 40e6], reader))
     checked(f"rejection_{label}_db", rejection, values, REJECTION_TOLERANCE_DB)
     show(f"code_{label}" if label == "untrimmed" else "code", setting(values, "code"))
     nodes = (None, "vpins", "vx", "vy", "vout")
     for section, low, high in zip(BUDGET_SECTIONS, nodes, nodes[1:]):
         def gain(a, b, freq, low=low, high=high):
-            below = level_db(table, low, freq, a, b, amplitude[freq]) if low else 0.0
-            return level_db(table, high, freq, a, b, amplitude[freq]) - below
+            below = level_db(table, low, freq, a, b, amplitude[freq], reader) if low else 0.0
+            return level_db(table, high, freq, a, b, amplitude[freq], reader) - below
         checked(f"budget_{section}_pass_db", lambda a, b: gain(a, b, flo + 1e6), values, GAIN_TOLERANCE_DB)
         checked(f"budget_{section}_rejection_db", lambda a, b: gain(a, b, flo + 1e6) - gain(a, b, flo + 40e6), values,
                 REJECTION_TOLERANCE_DB)
@@ -389,17 +401,18 @@ def post_blocker(place):
     loud = read_table(Path(place) / "blocker_on.txt")
     flo, label = setting(values, "flo"), code_label(setting(values, "code"))
     small, leak = setting(values, "small"), setting(values, "leak")
+    reader = passband_reader(values)
 
     def alone_db(a, b):
-        return level_db(alone, "vout", flo + 1e6, a, b, small)
+        return level_db(alone, "vout", flo + 1e6, a, b, small, reader)
 
     def loud_db(a, b):
-        return level_db(loud, "vout", flo + 1e6, a, b, small)
+        return level_db(loud, "vout", flo + 1e6, a, b, small, reader)
     checked(f"gain_alone_{label}_db", alone_db, values, GAIN_TOLERANCE_DB)
     checked(f"gain_under_leakage_{label}_db", loud_db, values, GAIN_TOLERANCE_DB)
     checked(f"compression_{label}_db", lambda a, b: compression_db(alone_db(a, b), loud_db(a, b)), values,
             GAIN_TOLERANCE_DB)
-    checked(f"blocker_rejection_{label}_db", lambda a, b: alone_db(a, b) - level_db(loud, "vout", flo + 40e6, a, b, leak),
+    checked(f"blocker_rejection_{label}_db", lambda a, b: alone_db(a, b) - level_db(loud, "vout", flo + 40e6, a, b, leak, reader),
             values, REJECTION_TOLERANCE_DB)
     settle = setting(values, "settle")
     stop = settle + setting(values, "window")

@@ -404,3 +404,36 @@ def test_post_blocker_without_the_loud_run_fails(tmp_path, monkeypatch):
     (tmp_path / "blocker_on.txt").unlink()
     with pytest.raises(measure.MeasureError, match="blocker_on.txt"):
         measure.post_blocker(tmp_path)
+
+
+def seeded_notch_run(place, image=0.5):
+    """A seeded notch run over 1.4 us: the passband tone at 12.04 dB with an image at LO - 1 MHz of `image` times it."""
+    time = numpy.arange(0, 1.4e-6 + 1e-13, 20e-12)
+    small, leak = 4.472e-3, 0.3166
+    source = small * numpy.cos(2 * math.pi * 401e6 * time) + leak * numpy.cos(2 * math.pi * 440e6 * time)
+    out = 4 * small * (numpy.cos(2 * math.pi * 401e6 * time) + image * numpy.cos(2 * math.pi * 399e6 * time))
+    out = out + 0.04 * leak * numpy.cos(2 * math.pi * 440e6 * time)
+    write_table(place / "notch.txt", time, {"vout": out, "vopen": 2 * source, "vpins": source / 2, "vx": 2 * source,
+                                            "vy": out / 0.5})
+    write_settings(place, flo=400e6, small=small, leak=leak, code=16, settle=0.4e-6, window=1e-6, earlier=0.1e-6,
+                   mismatch=1)
+
+
+def test_post_notch_under_mismatch_parts_the_image(tmp_path, capsys):
+    seeded_notch_run(tmp_path)
+    measure.post_notch(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["gain_untrimmed_db"] == pytest.approx(12.04, abs=0.01)
+    assert found["rejection_untrimmed_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_short_window_cannot_part_the_image():
+    time = numpy.arange(0, 0.7e-6 + 1e-13, 20e-12)
+    values = numpy.cos(2 * math.pi * 401e6 * time) + 0.5 * numpy.cos(2 * math.pi * 399e6 * time)
+    assert abs(abs(measure.windowed_tone(time, values, 401e6, 0.4e-6, 0.7e-6)) - 1) > 0.1
+
+
+@pytest.mark.parametrize("mismatch, window, message", [(1, 0.3e-6, "1 us window"), (2, 1e-6, "neither 0 nor 1")])
+def test_passband_reader_wrong_window_or_flag_fails(mismatch, window, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.passband_reader({"mismatch": mismatch, "window": window})

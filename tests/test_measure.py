@@ -437,3 +437,66 @@ def test_short_window_cannot_part_the_image():
 def test_passband_reader_wrong_window_or_flag_fails(mismatch, window, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.passband_reader({"mismatch": mismatch, "window": window})
+
+
+def passband_run(place, tones=1):
+    """A passband run: 12.04 dB of gain, a 50 ohm input (9.54 dB return loss) and 10 mA from the supply."""
+    time = numpy.arange(0, 1.4e-6 + 1e-13, 20e-12)
+    small = 4.472e-3
+    freqs = (401e6, 398e6, 403e6) if tones else (401e6,)
+    source = sum(small * numpy.cos(2 * math.pi * freq * time) for freq in freqs)
+    write_table(place / "passband.txt", time, {"vout": 4 * source, "vopen": 2 * source, "vpins": 2 * source / 3,
+                                               "ivdd": numpy.full(time.shape, -0.01)})
+    write_settings(place, flo=400e6, small=small, leak=0.3166, rltones=tones, settle=0.4e-6,
+                   window=1e-6 if tones else 0.3e-6, earlier=0.1e-6)
+
+
+@pytest.mark.parametrize("tones", [1, 0])
+def test_post_passband_known_answer(tmp_path, capsys, monkeypatch, tones):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    passband_run(tmp_path, tones)
+    measure.post_passband(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["gain_db"] == pytest.approx(12.04, abs=0.01)
+    assert found["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert ("return_loss_db" in found) == bool(tones)
+    if tones:
+        assert found["return_loss_db"] == pytest.approx(9.54, abs=0.01)
+
+
+def test_post_passband_without_the_supply_voltage_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    passband_run(tmp_path)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD"):
+        measure.post_passband(tmp_path)
+
+
+def startup_run(place, stuck=False):
+    """A startup run at 250 MHz: each node rises to 0.6 V with a 0.5 us time constant after a 1 us ramp."""
+    time = numpy.arange(0, 9.05e-6 + 1e-12, 0.5e-9)
+    rising = 0.6 * (1 - numpy.exp(-numpy.clip(time - 1e-6, 0, None) / 0.5e-6))
+    resting = numpy.full(numpy.arange(0, 1e-6 + 1e-12, 0.5e-9).shape, 0.6)
+    nodes = {node: (numpy.full(time.shape, 1.7) if stuck and node == "vcm" else rising) for node in measure.STARTUP_NODES}
+    write_table(place / "startup.txt", time, nodes)
+    write_table(place / "startup_op.txt", numpy.arange(0, 1e-6 + 1e-12, 0.5e-9),
+                {node: resting for node in measure.STARTUP_NODES})
+    write_settings(place, flo=250e6, ramp=1e-6)
+
+
+def test_post_startup_known_answer_and_wrong_state(tmp_path, capsys):
+    startup_run(tmp_path)
+    measure.post_startup(tmp_path)
+    # within 2 % of 0.6 V after ln(50) time constants, 1.96 us, to the end of the period
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.96, abs=0.01)
+    startup_run(tmp_path, stuck=True)
+    measure.post_startup(tmp_path)
+    out = capsys.readouterr().out
+    assert figures(out)["settle_vcm_us"] == pytest.approx(8.05, abs=1e-6)
+    assert figures(out)["settle_us"] == pytest.approx(8.05, abs=1e-6) and "operating point" in out
+
+
+def test_post_startup_without_the_operating_point_run_fails(tmp_path):
+    startup_run(tmp_path)
+    (tmp_path / "startup_op.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="startup_op"):
+        measure.post_startup(tmp_path)

@@ -336,7 +336,126 @@ Four results miss, and each stays open on the pending list with no fix taken. Th
 Benches
 -------
 
-.. run table: added with the plain benches
+.. run table: added from the clean-clone CI run
+
+Step control of the chain transients
+   Searched on 0.7 us notch runs (one passband tone and the leakage, code 16, extracted core), read with a 0.3 us Blackman-Harris window over 0.4 to 0.7 us; flatness is the spread of 0.1 us windows from 0.4 us. The runs of 2026-12-22 went through signoff's composed header in plain ngspice, five to eight side by side; their folders were lost with that machine, so the figures are as read then. CPU s is per run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ceiling, trtol
+        - fast_hot 400 MHz: gain, rejection, dB; CPU s
+        - fast_hot 500 MHz: gain, rejection, dB
+        - tt 400 MHz: gain, rejection, dB
+      * - 5 ps, 7
+        - not run
+        - not run
+        - 11.752, 42.020; 1127 s
+      * - 10 ps, 7
+        - 11.534, 39.741; 905 s
+        - 9.930, 38.700
+        - 11.751, 42.017; 952 s
+      * - 20 ps, 7
+        - 11.569, 39.771; 604 s
+        - 9.955, 38.713
+        - 11.603, 41.870
+      * - 20 ps, 20
+        - not read
+        - not read
+        - 11.607
+      * - 30 ps, 7 and 20
+        - 11.262 and 11.261, 39.449 and 39.465
+        - 9.611, 38.352 (trtol 7)
+        - not run
+      * - 40 ps, 1
+        - 11.540, 39.748; 661 s; flatness 0.048 dB
+        - 9.914, 38.686; 1021 s
+        - 11.731, 41.991; 666 s
+      * - 40 ps, 7
+        - 11.514, 39.618; 412 s
+        - 9.910, 38.560
+        - not run
+      * - 40 ps, 20
+        - 11.502, 39.623; 365 s; flatness 0.012 dB
+        - 9.893, 38.565; 441 s; flatness 0.012 dB
+        - 11.396, 41.570; 421 s
+      * - 50 ps, 20
+        - not run
+        - not run
+        - 11.580
+      * - 40 ps, 20, gear
+        - 11.473, 39.589; 291 s
+        - not run
+        - not run
+
+   40 ps with trtol 20 is the cheapest setting that passes R27's test at fast_hot (within 0.04 dB of gain and 0.14 dB of rejection of 10 ps at both LOs, windows flat to 0.012 dB), but at tt it reads 0.355 dB of gain and 0.45 dB of rejection under 5 and 10 ps, which agree to 0.003 dB. The error sits in bpf_in (its budget section reads -1.127 against -0.810 dB): 40 ps steps straddle the clock edges of 48 and 61 ps at the switch gates, and the crossing of ga read 0.72 V against 0.64 V at 10 ps. At 40 ps and trtol 20 the passband bench read gain_typical 11.83 dB at tt (signoff sim, 2026-12-22), under the row's 12 dB, for a numerical reason. 30 ps, 20 ps and 40 ps with trtol 7 read worse, 40 ps with trtol 1 is 0.05 dB flat at fast_hot, and reltol 1e-3 and trtol 2 or 3 wandered. The chain benches therefore run at 10 ps with trtol 7, converged at tt and at fast_hot, at about 2.3 times the cost of 40 ps. Through the committed notch deck at 10 ps (signoff sim, fast_hot, code 16, 2026-12-22, beside the clean-clone CI run) the gain and rejection read 11.530 and 39.737 dB at 400 MHz and 9.927 and 38.697 dB at 500 MHz, within 0.004 dB of the search's 10 ps runs, and the two 0.3 us windows 0.1 us apart agree to 0.003 and 0.005 dB; about 300 CPU s a run. A quarter of the ceiling, 2.5 ps, reads 11.555 and 39.765 dB at 400 MHz and 9.955 and 38.730 dB at 500 MHz (same deck and day, about 860 CPU s a run), so 10 ps agrees within 0.028 dB of gain and 0.033 dB of rejection and passes R27's test.
+
+Clock edge at the bpf_in gates, not taken
+   clkbuf's xa3 at wn 20 instead of 24.5 um moves the ga crossing to 0.43 V and the converged gain up by 0.11 dB at tt and 0.15 dB at fast_hot (10 ps, trtol 7: 11.865 dB at tt, 11.688 at fast_hot, 10.037 at slow_cold, notch deck, 2026-12-22), but 40 ps then missed R27 at fast_hot by 0.157 dB. With the ceiling at 10 ps the change is not needed for convergence, and it was reverted so that this landing changes benches only.
+
+Window table
+   Every figure of one 1.4 us notch run read over 0.4 to 1.4 us with a single-frequency DFT (long) and over 0.4 to 0.7 us with the Blackman-Harris window (short), and the short window read again 0.1 us earlier (early), at 40 ps with trtol 20, extracted core (signoff sim into scratch folders, 2026-12-22). Differences are short less long and early less short, in dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - gain long, short, difference
+        - rejection long, short, difference
+        - early, gain and rejection
+      * - slow_cold 250 MHz code 0
+        - 14.571, 14.561, -0.010
+        - 37.067, 37.065, -0.003
+        - +0.100, +0.103
+      * - slow_cold 250 MHz code 31
+        - 12.219, 12.211, -0.008
+        - 38.443, 38.441, -0.002
+        - +0.069, +0.071
+      * - slow_cold 500 MHz code 0
+        - 8.754, 8.743, -0.011
+        - 33.492, 33.488, -0.004
+        - -0.002, +0.001
+      * - slow_cold 500 MHz code 31
+        - 7.094, 7.084, -0.010
+        - 35.075, 35.071, -0.004
+        - +0.010, +0.012
+      * - fast_hot 250 MHz code 0
+        - 14.325, 14.235, -0.091
+        - 36.074, 35.984, -0.090
+        - +0.006, +0.004
+      * - fast_hot 250 MHz code 31
+        - 13.481, 13.494, +0.013
+        - 35.979, 35.994, +0.014
+        - -0.351, -0.340
+      * - fast_hot 500 MHz code 0
+        - 9.505, 9.506, +0.001
+        - 32.893, 32.896, +0.003
+        - -0.008, -0.007
+      * - fast_hot 500 MHz code 31
+        - 9.655, 9.655, 0.000
+        - 33.303, 33.306, +0.003
+        - -0.004, -0.003
+      * - tt 400 MHz code 16, no mismatch
+        - 11.395, 11.393, -0.002
+        - 41.565, 41.566, +0.001
+        - 0.000, +0.001
+      * - tt 400 MHz code 16, seed 1
+        - 11.383, 10.998, -0.385
+        - 41.530, 41.149, -0.381
+        - +0.146, +0.146
+      * - tt 400 MHz code 16, seed 2
+        - 11.422, 11.958, +0.535
+        - 41.475, 42.011, +0.536
+        - +0.043, +0.045
+
+   The short window stands where the chain benches run it in CI today (400 MHz under the leakage at code 16, and the passband tone alone at 250 to 500 MHz). Under mismatch it does not: the passband tone's image at LO - 1 MHz, 2 MHz away, lies inside the window's main lobe, so seeded notch and blocker runs simulate 1.4 us and read the 1 us DFT on the 1 MHz grid. At 250 MHz at codes 0 and 31, which no CI run uses yet, the early window misses by up to 0.35 dB at fast_hot and 0.10 dB at slow_cold, and fast_hot at code 0 reads 0.09 dB under the long window, so 0.4 us of settling is short there; the trimmed runs of the model issue meet this wherever their code lies far from 16, and the two-window check fails such a run. Confirm's leakage-alone runs at code 16 over 1.4 us read losses of 0.597 dB at slow_cold and 0.085 dB at fast_hot with the 1 us DFT, and the 0.1 us and 25 ns windows on the same runs agree within 0.0005 dB (confirm bench, 1 us window, signoff sim, 2026-12-22). The bench still reads 0.1 us, because the clean-clone CI run was started before this table; 25 ns is listed as open.
+
+Startup deck at the wrong LO
+   The first startup deck set flo=250e6 before including the drive, whose own flo=400e6 then won, so the run switched at 400 MHz and its switched node wandered past 7.9 us (startup bench, tt, 2026-12-22). The deck's parameters now follow the include, and its settings echo the LO that ran: 0.872 us at tt at 250 MHz (startup bench, signoff sim, 10 ps not used: the startup deck keeps its 200 ps ceiling, 2026-12-22).
+
+One state against separate runs
+   At tt, code 16, 40 ps with trtol 20 (signoff sim, 2026-12-22): the blocker deck's tone alone read 11.833 dB and a separate passband run without the return-loss tones 11.833 dB; its tone under the leakage 11.393 dB and a separate notch run 11.393 dB. The confirm deck's three codes read -29.823, -30.176 and -30.442 dB at codes 15, 16 and 17 (loss 0.266 dB), and separate leakage-alone notch runs at those codes read the same to 0.001 dB over the same window.
 
 Simulator start-up file
    The same passband deck gave 13.21 dB through signoff and 12.65 dB in a plain ngspice call, because signoff's start-up file sets the kit's HSPICE compatibility mode (ngbehavior=hsa). The benches run through signoff and use that mode.
@@ -348,7 +467,7 @@ Confirm window with the passband tones
    In the clean-clone CI run of commit 1222a9e the confirm bench gave the neighbours of its centre code the three passband tones, read on a 0.5 us window. LO + 1 and LO + 3 MHz are not on that window's 2 MHz grid, and their spill into the LO + 40 MHz bin moved the loss at code 16 to 0.29 dB at tt and 0 dB at fast_hot, against 0 and 0.24 dB with the leakage alone (confirm bench, extracted core, CI runs of 1222a9e and bf2c1b1). The confirm bench runs with the leakage alone again, and the loss from that run is void.
 
 Step ceiling of the chain transients
-   With trtol 20, step ceilings above 20 ps read the chain's gain low (9.58 dB at 100 ps against 10.84 dB at 20 ps), and the settings tried left about 0.15 to 0.3 dB of numerical uncertainty on the gain, most likely on the low side (notch deck at tt, extracted core, plain ngspice without signoff's start-up file, 2026-12-21). trtol 7 under a 100 ps ceiling was the control of the chain transients until the plain benches, and the step control is now chosen by the search recorded elsewhere in these notes. Smooth tanh clock edges left the switched nodes' period averages in the startup run wandering by 3 %, above the row's 2 % band, so the clocks stayed trapezoids.
+   With trtol 20, step ceilings above 20 ps read the chain's gain low (9.58 dB at 100 ps against 10.84 dB at 20 ps), and the settings tried left about 0.15 to 0.3 dB of numerical uncertainty on the gain, most likely on the low side (notch deck at tt, extracted core, plain ngspice without signoff's start-up file, 2026-12-21). trtol 7 under a 100 ps ceiling was the control of the chain transients until the plain benches, and the step control is now chosen by the search in Step control of the chain transients. Smooth tanh clock edges left the switched nodes' period averages in the startup run wandering by 3 %, above the row's 2 % band, so the clocks stayed trapezoids.
 
 ngspice traps
    A parameter named ``ln`` clashes with the ``ln()`` function. ``compose`` reads a list of negative offsets as one subtraction, so each negative value is put in parentheses. ``let`` vectors are lost when the current plot changes, so values are kept in ``set`` variables or addressed as ``ac1.name``. Deck parameters are not visible in ``.control`` without ``.csparam``. ngspice repeats a time point at a breakpoint, and the waveform reader keeps the later sample.

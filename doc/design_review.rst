@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R19
      - The locked rows alone need about 315 CPU minutes.
      - high
-     - KLU for the chain transients, a 200 ps ceiling for the startup run, R8's startup fault not built, confirm on a 0.5 us window; one store of chain transients shared by the benches, and every chain run started at once with the startup runs ahead.
-     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (design notes, CI over its time limit). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine. Chain transients settling 0.4 us (7 % less, figures within 0.03 dB) and the bandstop bench on the chain's step control (about a third of the time, depth within 0.02 dB): 93.8 minutes and 551.5 CPU minutes for commit 7a4a47c, which also left out wiring capacitors under 0.1 fF and so failed three passband runs; they are kept again (design notes, CI over its time limit again). reltol 5e-3 moved the confirm loss by 0.08 dB and looser startup tolerances gave no saving, so neither is used. Commit 725c9c9: 111.3 minutes and 607.0 CPU minutes, with best-code runs at nice 19 beside it (ci_time stays open).
+     - KLU for the chain transients, a 200 ps ceiling for the startup run, R8's startup fault not built, confirm on a 0.5 us window; one store of chain transients shared by the benches, and every chain run started at once with the startup runs ahead; the store went with the plain benches (R24, R25).
+     - KLU: 23 % less CPU time for the same figures (notch bench, tt, schematic); startup ceiling 200 ps with KLU: settling moved by at most 0.02 us, 54 % less CPU time (startup bench, tt, schematic). The store leaves 8 chain transients a corner instead of 10 (the CI narratives of that time, since replaced by the run table of the design notes). Startup at reltol 1e-2: 12 % less CPU time, settling moved by 0.012 us at tt; short runs on every core that no startup run holds. The CPU time printed by .ci/run: 659.7 CPU minutes and 132.6 minutes of wall time for commit 5a47ee0 on a shared machine. Chain transients settling 0.4 us (7 % less, figures within 0.03 dB) and the bandstop bench on the chain's step control (about a third of the time, depth within 0.02 dB): 93.8 minutes and 551.5 CPU minutes for commit 7a4a47c, which also left out wiring capacitors under 0.1 fF and so failed three passband runs; they are kept again. reltol 5e-3 moved the confirm loss by 0.08 dB and looser startup tolerances gave no saving, so neither is used. Commit 725c9c9: 111.3 minutes and 607.0 CPU minutes, with best-code runs at nice 19 beside it (ci_time stays open).
    * - R20
      - R_O lowers the bandstop's depth, so booking its gain to bpf_out alone overstates it.
      - medium
@@ -127,3 +127,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The model fits the switched-node capacitance against code from at least three codes and refits at k - 1 and k + 1 after a first pick.
      - Not built: the real-number model and its characterisation come with the next issue, and model_agreement, trim_confirmed and notch_centre cover it there.
+   * - R22
+     - 0.4 us of settling was shown at tt only, and fast_hot rings six times longer.
+     - high
+     - Every chain run reads a second window 0.1 us earlier and fails when the two differ by more than 0.05 dB (0.3 dB for rejection, 0.02 dB for confirm's loss); the window table at slow_cold and fast_hot, 250 and 500 MHz, codes 0 and 31 and two seeds.
+     - tests/test_measure.py (two windows on a settled and a settling tone, windows outside the data) and the window table (design notes): at the locked CI conditions short and long agree within 0.011 dB; at 250 MHz and codes 0 and 31 the early window misses by up to 0.35 dB at fast_hot, and under mismatch the short window misreads by up to 0.54 dB, so seeded runs keep the 1 us DFT.
+   * - R23
+     - Every command run would repeat the model's characterisation, uncounted.
+     - high
+     - The characterisation from .op and .ac only, with the model issue.
+     - Not built: the model and its characterisation come with the next issue.
+   * - R24
+     - The slow_cold startup run and the fault stage set the wall time.
+     - medium
+     - The startup and loop rows first in the locked file and the startup bench first in nicnotch.toml; no store.
+     - The wall time printed by .ci/run and the run table of the design notes.
+   * - R25
+     - The run table priced every corner at tt, and 2 cores cannot hold CI.
+     - medium
+     - The run table with costs measured by bench and corner in the clean-clone CI run; JOBS defaults to the machine's cores.
+     - The run table of the design notes.
+   * - R26
+     - The startup row passed a circuit that powers up into the wrong state.
+     - medium
+     - The startup deck runs the chain from its operating point first, and a node whose final period average differs from that run's by more than 2 % gives the run length.
+     - tests/test_measure.py (test_settle_stuck_in_a_wrong_state, test_post_startup_known_answer_and_wrong_state); startup bench 0.872 us at tt (signoff sim, 2026-12-22).
+   * - R27
+     - The chain runs' step control was not converged at fast_hot under the leakage.
+     - high
+     - A 10 ps ceiling with trtol 7: 40 ps with trtol 20 passed R27's test at fast_hot but read 0.355 dB low at tt (design notes, Step control of the chain transients).
+     - The step-control table of the design notes (0.7 us notch runs, 2026-12-22) and the two-window check in every run; 10 ps against 2.5 ps at fast_hot: within 0.028 dB of gain and 0.033 dB of rejection at 400 and 500 MHz (notch bench, signoff sim, 2026-12-22).

@@ -16,7 +16,7 @@ vvdd vdd 0 {vdd}
 
 .save v(rfout_p) v(rfout_n) v(gp5) v(gn5) v(xdut.x_p) v(xdut.x_n) v(xdut.gb0) v(xdut.xc_p) v(xdut.xbs.p0) v(xdut.xbs.p2)
 .tran 20p {settle+length} {settle-earlier-10n} {tmax}
-.options method=trap reltol=3e-3 trtol=7
+.options method=trap reltol=3e-3 trtol=7 minbreak=1e-14
 .options klu
 
 .control

@@ -1,6 +1,7 @@
 nicnotch confirm: the leakage alone at the code and its two neighbours
-* only the notch tone is read, on the 40 MHz grid that it shares with the lo, so a short window serves
-.param cwindow=0.1u
+* only the notch tone is read, on the 40 mhz grid that it shares with the lo
+* 25 ns: one period of 40 mhz, ten of a 400 mhz lo
+.param cwindow=25n
 .include $ROOT/cells/nicnotch.spice
 .include $ROOT/benches/drive.spice
 vvdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ vvdd vdd 0 {vdd}
 
 .save v(rfout_p) v(rfout_n) v(gp5) v(gn5)
 .tran 20p {settle+cwindow} {settle-earlier-10n} {tmax}
-.options method=trap reltol=3e-3 trtol=7
+.options method=trap reltol=3e-3 trtol=7 minbreak=1e-14
 .options klu
 
 .control

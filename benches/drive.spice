@@ -9,7 +9,7 @@
 
 * windows of the chain transients: settling, read window, and a second window that much earlier
 .param settle=0.4u window=0.3u earlier=0.1u
-* step ceiling of the chain transients
+* step ceiling of the chain transients; their decks merge clock breakpoints within 10 fs (minbreak)
 .param tmax=10p
 
 * two 50 ohm generators in antiphase

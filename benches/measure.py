@@ -443,8 +443,12 @@ def post_confirm(place):
     def loss(a, b):
         found = levels(a, b)
         return found[centre] - worst(found)[1]
-    settle = setting(values, "settle")
-    for code, level in levels(settle, settle + setting(values, "window")).items():
+    settle, length = setting(values, "settle"), setting(values, "window")
+    for freq in (flo, 40e6):
+        periods = length * freq
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+            raise MeasureError(f"a {length:g} s window holds {periods:g} periods of {freq:g} Hz, not a whole number")
+    for code, level in levels(settle, settle + length).items():
         show(f"output_code{int(code)}_db", level)
     checked(f"loss_{label}_db", loss, values, LOSS_TOLERANCE_DB)
 

@@ -17,7 +17,7 @@ vvdd vdd 0 {vdd}
 
 .save v(rfout_p) v(rfout_n) v(gp5) v(gn5) v(rfin_p) v(rfin_n) v(xdut.x_p) v(xdut.x_n) v(xdut.y_p) v(xdut.y_n)
 .tran 20p {settle+length} {settle-earlier-10n} {tmax}
-.options method=trap reltol=3e-3 trtol=7
+.options method=trap reltol=3e-3 trtol=7 minbreak=1e-14
 .options klu
 
 .control

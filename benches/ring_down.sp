@@ -9,7 +9,7 @@ vvdd vdd 0 {vdd}
 
 .save v(xdut.xbs.p0) v(xdut.xbs.p2)
 .tran 20p {stop2+1u} {stop2-0.2u} {tmax}
-.options method=trap reltol=3e-3 trtol=7
+.options method=trap reltol=3e-3 trtol=7 minbreak=1e-14
 .options klu
 
 .control

@@ -2,7 +2,8 @@
 
     python3 benches/main_job.py [--corner tt] [--out build/sim]
 
-The runs go through signoff sim, which composes them at the corner. The passband run leaves out the
+The runs go through signoff sim, which composes them at the corner, one call a bench side by side,
+because signoff refuses a parameter that a bench's deck never uses. The passband run leaves out the
 return-loss tones (rltones=0), so that it is as short as the notch run. The job prints the figures that
 each run's post script wrote, with the run's folder, and fails when a run left no figures: a simulation
 or a measurement that failed. It judges no row; signoff run does.
@@ -54,17 +55,23 @@ def main(argv):
     parser.add_argument("--out", default="build/sim")
     args = parser.parse_args(argv[1:])
     out = ROOT / args.out
-    command = ["signoff", "sim", CONFIG, *SHOWN, "--corner", args.corner, "--at", "flo=400e6", "--at", "rltones=0",
-               "--samples", "0", "-j", "2", "--out", str(out)]
-    print("$", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT)
+    # one signoff sim a bench, side by side: rltones is a parameter of the passband deck alone
+    extra = {"passband": ["--at", "rltones=0"], "notch": []}
+    started = {}
+    for bench in SHOWN:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--at", "flo=400e6", *extra[bench],
+                   "--samples", "0", "-j", "1", "--out", str(out / bench)]
+        print("$", " ".join(command), flush=True)
+        started[bench] = subprocess.Popen(command, cwd=ROOT)
+    codes = {bench: job.wait() for bench, job in started.items()}
     try:
-        if done.returncode not in (0, 1):
-            raise JobError(f"signoff sim exited {done.returncode}")
+        for bench, code in codes.items():
+            if code not in (0, 1):
+                raise JobError(f"signoff sim of {bench} exited {code}")
         print(f"== main job at {args.corner}, 400 MHz LO, code 16, no mismatch samples "
               "(extracted bandstop core, the other blocks schematic)")
         for bench, names in SHOWN.items():
-            folder = run_folder(out, bench, args.corner)
+            folder = run_folder(out / bench, bench, args.corner)
             values = figures(folder)
             missing = [name for name in names if name not in values]
             if missing:

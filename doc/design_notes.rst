@@ -449,7 +449,43 @@ Window table
         - 41.475, 42.011, +0.536
         - +0.043, +0.045
 
-   The short window stands where the chain benches run it in CI today (400 MHz under the leakage at code 16, and the passband tone alone at 250 to 500 MHz). Under mismatch it does not: the passband tone's image at LO - 1 MHz, 2 MHz away, lies inside the window's main lobe, so seeded notch and blocker runs simulate 1.4 us and read the 1 us DFT on the 1 MHz grid. At 250 MHz at codes 0 and 31, which no CI run uses yet, the early window misses by up to 0.35 dB at fast_hot and 0.10 dB at slow_cold, and fast_hot at code 0 reads 0.09 dB under the long window, so 0.4 us of settling is short there; the trimmed runs of the model issue meet this wherever their code lies far from 16, and the two-window check fails such a run. Confirm's leakage-alone runs at code 16 over 1.4 us read losses of 0.597 dB at slow_cold and 0.085 dB at fast_hot with the 1 us DFT, and the 0.1 us and 25 ns windows on the same runs agree within 0.0005 dB (confirm bench, 1 us window, signoff sim, 2026-12-22). The bench still reads 0.1 us, because the clean-clone CI run was started before this table; 25 ns is listed as open.
+   The short window stands where the chain benches run it in CI today (400 MHz under the leakage at code 16, and the passband tone alone at 250 to 500 MHz). Under mismatch it does not: the passband tone's image at LO - 1 MHz, 2 MHz away, lies inside the window's main lobe, so seeded notch and blocker runs simulate 1.4 us and read the 1 us DFT on the 1 MHz grid. At 250 MHz at codes 0 and 31, which no CI run uses yet, the early window misses by up to 0.35 dB at fast_hot and 0.10 dB at slow_cold, and fast_hot at code 0 reads 0.09 dB under the long window, so 0.4 us of settling is short there; the trimmed runs of the model issue meet this wherever their code lies far from 16, and the two-window check fails such a run. Confirm's leakage-alone runs at code 16 over 1.4 us read losses of 0.597 dB at slow_cold and 0.085 dB at fast_hot with the 1 us DFT, and the 0.1 us and 25 ns windows on the same runs agree within 0.0005 dB (confirm bench, 1 us window, signoff sim, 2026-12-22). The bench reads 25 ns from commit a89840c on, one period of 40 MHz and ten of the 400 MHz LO, and its post fails a window that holds no whole number of periods of either.
+
+Seed 6 and the tt blocker run at the 10 ps ceiling
+   In the clean-clone CI run of commit 166128d two of the 44 chain runs stopped with 'timestep too small' on vvdd's branch: the notch run of seed 6 at 207.6 ns and the blocker run at tt at 516.975 ns, in its run under the leakage. Both times lie on a clock edge where one phase's fall and the next phase's rise start together, and both runs fail again from their decks in plain ngspice. ngspice merges breakpoints closer than minbreak, by default 5e-5 of the step ceiling, so 0.5 fs at 10 ps against 5 fs at the earlier 100 ps and 10 fs in the startup deck's 200 ps. The cause is not traced in ngspice's code. On the two decks (scratch folders, tt, 2026-12-22):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - seed 6 notch: gain, rejection, dB
+        - tt blocker: compression, dB
+      * - none
+        - stops at 207.6 ns
+        - stops at 516.975 ns
+      * - rshunt=1e12
+        - stops at 207.6 ns
+        - 0.4237
+      * - itl4=100
+        - stops at 207.6 ns
+        - stops at 516.975 ns
+      * - xmu=0.45; tmax 9 ps; reltol 2e-3
+        - 11.719, 42.018; 11.729, 42.033; 11.729, 42.032
+        - not run
+      * - Sparse 1.3 in place of KLU
+        - 11.734, 42.036; 638 s
+        - 0.4237; 604 s
+      * - minbreak=1e-14
+        - 11.735, 42.036; 477 s
+        - 0.4242; 454 s
+      * - minbreak=1e-13
+        - 11.732, 42.034
+        - 0.4292
+
+   Every change that runs through agrees within 0.02 dB, so the runs that stop are not near a different answer. The chain decks now set minbreak=1e-14, which merges clock breakpoints within 10 fs against 40 ps edges, agrees with the Sparse solver to 0.001 dB on both decks and costs nothing. Whether other seeds or corners meet the same stop is shown only by the CI run that follows.
+
+Fault patch behind the netlist
+   The planted supply fault of the clean-clone CI run of commit 166128d did not apply, because the patch still matched the gm stage's strips as m=16 after mult had been written beside m; the fault stage errored and the chain's verdict was SIGNOFF FAIL. The patch matches m=16 mult=16 now, and a unit test dry-runs every planted patch against the tree.
 
 Startup deck at the wrong LO
    The first startup deck set flo=250e6 before including the drive, whose own flo=400e6 then won, so the run switched at 400 MHz and its switched node wandered past 7.9 us (startup bench, tt, 2026-12-22). The deck's parameters now follow the include, and its settings echo the LO that ran: 0.872 us at tt at 250 MHz (startup bench, signoff sim, 10 ps not used: the startup deck keeps its 200 ps ceiling, 2026-12-22).

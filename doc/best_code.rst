@@ -1,7 +1,7 @@
 Best code on transistors
 ========================
 
-Records of ``make best-code``, the stand-in for the tester procedure until the model exists. Every run is on the chain with the extracted bandstop core (the other blocks schematic), 400 MHz LO, the leakage at -3 dBm, no mismatch. Written from the runs' logs; failures are kept. No locked row is met by these records.
+Records of ``make best-code``, the stand-in for the tester procedure until the model exists. Every run is on the chain with the extracted bandstop core (the other blocks schematic), 400 MHz LO, the leakage at -3 dBm, no mismatch. Written from the runs' logs; failures are kept. No locked row is met by these records. They predate the plain benches: the store, nice levels and time-outs that they mention are gone, and their chain runs stepped at a 100 ps ceiling, which reads fast_hot under the leakage about half a dB off (design notes, Step control of the chain transients).
 
 Method: the bandstop bench's notch offset at code 16 and at a second code, the code k that puts the notch at LO + 40 MHz (linear between the two), then the chain's notch bench at k - 1, k and k + 1 side by side, moved one code towards the higher rejection where the best is at an edge, and the blocker bench at the best code.
 

@@ -336,7 +336,74 @@ Four results miss, and each stays open on the pending list with no fix taken. Th
 Benches
 -------
 
-.. run table: added from the clean-clone CI run
+Run table
+   Costs of the clean-clone CI run of commit 01120d8 (2026-12-22, 8 cores, empty HOME): 45.6 minutes of wall time and 274.6 CPU minutes, as .ci/run printed them. A run's time is its folder's span, from its deck's file to its last output, with up to eight runs side by side; each ngspice run holds one thread, so its wall time stands near its CPU time. The chain's configuration ran with eight jobs, the drawn core's beside it with two.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - simulated each
+        - seconds a run
+        - minutes in all
+      * - startup, with its run from the operating point
+        - 3
+        - 9.05 us at 250 MHz, 200 ps ceiling
+        - tt 793, slow_cold 1507, fast_hot 722
+        - 50.4
+      * - stability (loop cuts and ring-down)
+        - 3
+        - AC cuts and a 1 us ring-down
+        - tt 669, slow_cold 700, fast_hot 663
+        - 33.9
+      * - passband at 250 and 500 MHz
+        - 6
+        - 0.7 us
+        - 233 to 355
+        - 28.2
+      * - passband at 400 MHz, with the return-loss tones
+        - 3
+        - 1.4 us
+        - tt 665, slow_cold 557, fast_hot 517
+        - 29.0
+      * - notch at the corners
+        - 3
+        - 0.7 us
+        - 258 to 299
+        - 13.8
+      * - notch over the eight seeds, tt
+        - 8
+        - 1.4 us
+        - 484 to 529
+        - 67.0
+      * - confirm, three codes in one deck
+        - 3
+        - 3 x 0.425 us
+        - 386 to 394
+        - 19.5
+      * - blocker, two states in one deck
+        - 3
+        - 2 x 0.7 us
+        - 457 to 466
+        - 23.0
+      * - noise
+        - 3
+        - .noise
+        - under 1
+        - 0
+      * - planted supply fault (passband at 400 MHz, tt)
+        - 1
+        - 1.4 us
+        - 503 (the fault stage)
+        - 8.4
+      * - drawn core: DRC, LVS, extraction, 3 bandstop runs, its layout fault
+        - 
+        - 
+        - drc 48, lvs 31, pex 29, spec 238, fault 230
+        - about 10
+
+   The chain's runs span about 273 minutes and the drawn core's about 10, against the 274.6 CPU minutes printed, because ten runs shared eight cores for most of the run. The critical path of the wall time: the venv, GDS and extraction took 1.2 minutes, the chain's spec check about 36.6 minutes (2198 s, the last blocker runs starting at 28.4 minutes behind 41 other runs; the slow_cold startup run, 25.1 minutes, started first and did not set it), and the planted fault's passband run 8.4 minutes alone after it. The fault stage is the cheapest place left to save wall time: its one 1.4 us run could be a 0.7 us one without the return-loss tones, which the power row does not need.
 
 Step control of the chain transients
    Searched on 0.7 us notch runs (one passband tone and the leakage, code 16, extracted core), read with a 0.3 us Blackman-Harris window over 0.4 to 0.7 us; flatness is the spread of 0.1 us windows from 0.4 us. The runs of 2026-12-22 went through signoff's composed header in plain ngspice, five to eight side by side; their folders were lost with that machine, so the figures are as read then. CPU s is per run.
@@ -482,7 +549,7 @@ Seed 6 and the tt blocker run at the 10 ps ceiling
         - 11.732, 42.034
         - 0.4292
 
-   Every change that runs through agrees within 0.02 dB, so the runs that stop are not near a different answer. The chain decks now set minbreak=1e-14, which merges clock breakpoints within 10 fs against 40 ps edges, agrees with the Sparse solver to 0.001 dB on both decks and costs nothing. Whether other seeds or corners meet the same stop is shown only by the CI run that follows.
+   Every change that runs through agrees within 0.02 dB, so the runs that stop are not near a different answer. The chain decks now set minbreak=1e-14, which merges clock breakpoints within 10 fs against 40 ps edges, agrees with the Sparse solver to 0.001 dB on both decks and costs nothing. In the clean-clone CI run of commit 01120d8 every chain run ran through, seed 6 at 42.036 dB of rejection and the tt blocker at 0.424 dB of compression; other decks, codes and seeds may still meet such a stop, and none was searched for.
 
 Fault patch behind the netlist
    The planted supply fault of the clean-clone CI run of commit 166128d did not apply, because the patch still matched the gm stage's strips as m=16 after mult had been written beside m; the fault stage errored and the chain's verdict was SIGNOFF FAIL. The patch matches m=16 mult=16 now, and a unit test dry-runs every planted patch against the tree.

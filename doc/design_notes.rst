@@ -519,7 +519,7 @@ Window table
    The short window stands where the chain benches run it in CI today (400 MHz under the leakage at code 16, and the passband tone alone at 250 to 500 MHz). Under mismatch it does not: the passband tone's image at LO - 1 MHz, 2 MHz away, lies inside the window's main lobe, so seeded notch and blocker runs simulate 1.4 us and read the 1 us DFT on the 1 MHz grid. At 250 MHz at codes 0 and 31, which no CI run uses yet, the early window misses by up to 0.35 dB at fast_hot and 0.10 dB at slow_cold, and fast_hot at code 0 reads 0.09 dB under the long window, so 0.4 us of settling is short there; the trimmed runs of the model issue meet this wherever their code lies far from 16, and the two-window check fails such a run. Confirm's leakage-alone runs at code 16 over 1.4 us read losses of 0.597 dB at slow_cold and 0.085 dB at fast_hot with the 1 us DFT, and the 0.1 us and 25 ns windows on the same runs agree within 0.0005 dB (confirm bench, 1 us window, signoff sim, 2026-12-22). The bench reads 25 ns from commit a89840c on, one period of 40 MHz and ten of the 400 MHz LO, and its post fails a window that holds no whole number of periods of either.
 
 Seed 6 and the tt blocker run at the 10 ps ceiling
-   In the clean-clone CI run of commit 166128d two of the 44 chain runs stopped with 'timestep too small' on vvdd's branch: the notch run of seed 6 at 207.6 ns and the blocker run at tt at 516.975 ns, in its run under the leakage. Both times lie on a clock edge where one phase's fall and the next phase's rise start together, and both runs fail again from their decks in plain ngspice. ngspice merges breakpoints closer than minbreak, by default 5e-5 of the step ceiling, so 0.5 fs at 10 ps against 5 fs at the earlier 100 ps and 10 fs in the startup deck's 200 ps. The cause is not traced in ngspice's code. On the two decks (scratch folders, tt, 2026-12-22):
+   In the clean-clone CI run of commit 166128d two of the 32 chain runs stopped with 'timestep too small' on vvdd's branch: the notch run of seed 6 at 207.6 ns and the blocker run at tt at 516.975 ns, in its run under the leakage. Both times lie on a clock edge where one phase's fall and the next phase's rise start together, and both runs fail again from their decks in plain ngspice. ngspice merges breakpoints closer than minbreak, by default 5e-5 of the step ceiling (as public descriptions of its dctran.c give it; the ngspice 45 source was not read), so 0.5 fs at 10 ps against 5 fs at the earlier 100 ps and 10 fs in the startup deck's 200 ps. The cause is not traced in ngspice's code. On the two decks (scratch folders, tt, 2026-12-22):
 
    .. list-table::
       :header-rows: 1

@@ -49,18 +49,21 @@ def figures(folder):
     return values
 
 
+def commands(corner, out):
+    """One signoff sim a bench, each into its own folder: rltones is a parameter of the passband deck alone."""
+    extra = {"passband": ["--at", "rltones=0"], "notch": []}
+    return {bench: ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", "flo=400e6", *extra[bench],
+                    "--samples", "0", "-j", "1", "--out", str(out / bench)] for bench in SHOWN}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/sim")
     args = parser.parse_args(argv[1:])
     out = ROOT / args.out
-    # one signoff sim a bench, side by side: rltones is a parameter of the passband deck alone
-    extra = {"passband": ["--at", "rltones=0"], "notch": []}
     started = {}
-    for bench in SHOWN:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--at", "flo=400e6", *extra[bench],
-                   "--samples", "0", "-j", "1", "--out", str(out / bench)]
+    for bench, command in commands(args.corner, out).items():
         print("$", " ".join(command), flush=True)
         started[bench] = subprocess.Popen(command, cwd=ROOT)
     codes = {bench: job.wait() for bench, job in started.items()}

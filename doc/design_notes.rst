@@ -554,6 +554,9 @@ Seed 6 and the tt blocker run at the 10 ps ceiling
 Fault patch behind the netlist
    The planted supply fault of the clean-clone CI run of commit 166128d did not apply, because the patch still matched the gm stage's strips as m=16 after mult had been written beside m; the fault stage errored and the chain's verdict was SIGNOFF FAIL. The patch matches m=16 mult=16 now, and a unit test dry-runs every planted patch against the tree.
 
+Main job refused on a fresh clone
+   ``make sim`` on a fresh clone of commit a89840c exited 2 after 39 s: the main job called signoff sim once for the passband and notch benches with rltones=0, and signoff refuses a parameter that a bench's deck never uses, which the notch deck does not. The main job now runs one signoff sim a bench side by side, each into its own folder, and a unit test checks that only the passband call carries rltones. On a fresh clone of commit 01120d8 it exited 0 after 344 s (venv, GDS and extraction included), with gain 12.17 dB, power 55.15 mW and rejection 42.01 dB at tt, beside a confirm run.
+
 Startup deck at the wrong LO
    The first startup deck set flo=250e6 before including the drive, whose own flo=400e6 then won, so the run switched at 400 MHz and its switched node wandered past 7.9 us (startup bench, tt, 2026-12-22). The deck's parameters now follow the include, and its settings echo the LO that ran: 0.872 us at tt at 250 MHz (startup bench, signoff sim, 10 ps not used: the startup deck keeps its 200 ps ceiling, 2026-12-22).
 

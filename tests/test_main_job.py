@@ -40,3 +40,15 @@ def test_no_run_or_two_runs_fail(tmp_path):
     (tmp_path / "spec" / "notch" / "tt_flo_500000000.0").mkdir()
     with pytest.raises(main_job.JobError, match="found 2"):
         main_job.run_folder(tmp_path, "notch", "tt")
+
+
+def test_commands_give_rltones_to_the_passband_deck_alone(tmp_path):
+    found = main_job.commands("tt", tmp_path)
+    assert set(found) == {"passband", "notch"}
+    def settings(command):
+        return [command[k + 1] for k, word in enumerate(command) if word == "--at"]
+    assert settings(found["passband"]) == ["flo=400e6", "rltones=0"]
+    assert settings(found["notch"]) == ["flo=400e6"]
+    for bench, command in found.items():
+        assert command[command.index("--out") + 1] == str(tmp_path / bench)
+        assert command[3] == bench and "--corner" in command and command[command.index("--corner") + 1] == "tt"

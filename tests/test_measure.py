@@ -339,12 +339,12 @@ def test_post_notch_missing_or_garbled_settings_fail(tmp_path):
         measure.post_notch(tmp_path)
 
 
-def confirm_runs(place, levels, centre=16, window=25e-9):
+def confirm_runs(place, levels, centre=16, window=25e-9, flo=400e6):
     time = numpy.arange(0, 0.425e-6 + 1e-13, 20e-12)
-    source = 0.3166 * numpy.cos(2 * math.pi * 440e6 * time)
+    source = 0.3166 * numpy.cos(2 * math.pi * (flo + 40e6) * time)
     for name, gain in zip(("below", "centre", "above"), levels):
         write_table(place / f"confirm_{name}.txt", time, {"vout": gain * source, "vopen": 2 * source})
-    write_settings(place, flo=400e6, small=4.472e-3, leak=0.3166, code=centre, settle=0.4e-6, window=window, earlier=0.1e-6)
+    write_settings(place, flo=flo, small=4.472e-3, leak=0.3166, code=centre, settle=0.4e-6, window=window, earlier=0.1e-6)
 
 
 @pytest.mark.parametrize("levels", [(0.01, 0.02, 0.03), (0.03, 0.02, 0.01)])
@@ -355,8 +355,9 @@ def test_post_confirm_loss_against_the_least_in_both_orders(tmp_path, capsys, le
     assert found["loss_untrimmed_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
-def test_post_confirm_window_off_the_grid_fails(tmp_path):
-    confirm_runs(tmp_path, (0.01, 0.02, 0.03), window=20e-9)
+@pytest.mark.parametrize("window, flo", [(20e-9, 400e6), (25e-9, 250e6)], ids=["off_40_mhz", "off_the_lo"])
+def test_post_confirm_window_off_the_grid_fails(tmp_path, window, flo):
+    confirm_runs(tmp_path, (0.01, 0.02, 0.03), window=window, flo=flo)
     with pytest.raises(measure.MeasureError, match="whole number"):
         measure.post_confirm(tmp_path)
 

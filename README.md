@@ -25,7 +25,7 @@ Figures of the clean-clone CI run of commit 01120d8 (`.ci/run` in a fresh clone 
 | gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.17 dB; 14.31 dB with the schematic core (R_O of 107 ohm and R_L of 4 kohm then) | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
 | gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 15.25 / 12.17 / 10.38 dB; slow_cold 13.80 / 10.31 / 8.34 dB; fast_hot 14.96 / 12.35 / 10.72 dB | passband, extracted |
 | rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.01 dB tt, 41.01 dB slow_cold, 39.74 dB fast_hot | notch, extracted |
-| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 41.92 to 42.08 dB | notch, extracted |
+| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 41.89 to 42.08 dB | notch, extracted |
 | compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.42 dB, 0.28 V tt; 0.41 dB, 0.22 V slow_cold; 0.83 dB, 0.29 V fast_hot | blocker, extracted |
 | output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.26 dB tt, 0.59 dB slow_cold, 0.08 dB fast_hot | confirm, extracted |
 | power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 55.15 mW | passband, extracted |

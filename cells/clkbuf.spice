@@ -4,7 +4,7 @@
 * early and fast and up late, so ga is about 17 ps short of its lo phase and
 * neighbouring bpf_in gates (switches at 0 V) cross below threshold. gb and gc
 * cross near half swing, well below the 1.0 to 1.3 V threshold of switches at
-* 0.45 V, so those branches stay symmetric and keep their duty
+* 0.45 V, so those branches are not narrowed and keep their duty
 
 .subckt clkbuf_inv in out vdd vss wn=1 wp=1
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -21,9 +21,10 @@ xi2 x1 x2 vdd vss clkbuf_inv wn=12 wp=24
 xa3 x2 xa vdd vss clkbuf_inv wn=24.5 wp=78   $ weak pull-down sets the narrowing
 xa4 xa ga vdd vss clkbuf_inv wn=136 wp=374   $ 48 ps fall, 61 ps rise into 1 pF
 
-* bandstop branch, two nfet_01v8_lvt 50 um switches
-xb3 x2 xb vdd vss clkbuf_inv wn=4 wp=10
-xb4 xb gb vdd vss clkbuf_inv wn=16 wp=32
+* bandstop branch, two nfet_01v8_lvt 50 um switches and the drawn core's clock line; between
+* two gb phases no series path conducts, so a slow rise costs in-band gain at slow_hot and 500 MHz
+xb3 x2 xb vdd vss clkbuf_inv wn=8 wp=20
+xb4 xb gb vdd vss clkbuf_inv wn=48 wp=120   $ 2.5:1 for a fast rise, which turns the switches on
 
 * bpf_out branch, two 60 um switches
 xc3 x2 xc vdd vss clkbuf_inv wn=4 wp=10

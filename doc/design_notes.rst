@@ -45,6 +45,65 @@ Duty at 500 MHz
 ga branch for the 340 um switches
    Scaling only the last two stages of the ga branch loaded the shared input pair and slowed ga to 55/76 ps, and the duty error reached 1.0 to 1.1 % at 500 MHz. The input pair was scaled by 1.5 as well, which raises the lo pin load from about 10 to 15 fF and keeps gb and gc within 0.05 % of their previous duty (clkbuf bench, three corners).
 
+Bandstop gates at slow_hot
+   The chain gave 7.87 dB at LO + 1 MHz at slow transistors, 1.7 V and 85 C (slow_cold at 85 C) with a 500 MHz LO, and 7.31 dB at code 27, that crossing's best code then, under the specification's 8 dB (passband bench, extracted core, signoff sim on commit 9f30d53). A scratch copy of the passband deck that also reads X, X' and Y put 5.79 dB of loss from X' to Y at code 16 against 3.43 dB at tt, and the gb gates rose in 156 ps (10 to 90 %) against 76 ps on ga. The bandstop is a series section, so between two gb phases no path from X' to Y conducts, and a slow rise on a switch with its source at vsw leaves each path open for part of its quarter period. The bandstop block bench drives its gates from 40 ps sources and did not show it.
+
+   The gb branch was resized in scratch copies (budget deck at slow_hot, 500 MHz, code 27, extracted core, signoff sim, 2026-12-23; sizes in um, nfet and pfet).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - xb3, xb4
+        - also changed
+        - gain
+        - X' to Y
+      * - 4/10, 16/32 (before)
+        - 
+        - 7.31 dB
+        - -5.89 dB
+      * - 8/20, 32/64
+        - 
+        - 7.91 dB
+        - -4.70 dB
+      * - 12/30, 48/96
+        - 
+        - 8.11 dB
+        - -4.34 dB
+      * - 16/40, 64/128
+        - 
+        - 8.21 dB
+        - -4.19 dB
+      * - 8/20, 32/96
+        - 
+        - 8.26 dB
+        - -4.11 dB
+      * - 12/30, 48/144
+        - 
+        - 8.39 dB
+        - -3.89 dB
+      * - 16/40, 64/192
+        - 
+        - 8.45 dB
+        - -3.80 dB
+      * - 12/30, 48/96
+        - xi2 1.2 times wider
+        - 8.06 dB
+        - -4.25 dB
+      * - 12/30, 48/120
+        - xi2 1.2 times wider
+        - 8.22 dB
+        - -3.98 dB
+      * - 16/40, 64/128
+        - xi2 1.25 times wider
+        - 8.15 dB
+        - -4.06 dB
+      * - 8/20, 48/120 (kept)
+        - 
+        - 8.24 dB
+        - -4.24 dB
+
+   Three changes elsewhere did not serve: the gc branch twice as strong read 7.10 dB, R_L of 16 kohm 7.32 dB, and xa3 at wn 20 um 7.50 dB. The larger xb3 loads x2 and narrows ga, which lifts bpf_in's gain but moves ga's duty error at slow_hot and 400 MHz from 1.13 to 1.21 % (clkbuf bench). A wider xi2 held ga's duty but cut its crossing margin at slow_cold from 64 to 22 mV, and pfets three times the nfets put the gb crossing 50 mV under the switches' threshold at fast_hot. xb3 of 8/20 um and xb4 of 48/120 um keep ga's crossing margin above its old value and gb's at 168 mV or more at the three corners and the six crossings, rise in 76 ps at slow_hot and give 13.72, 10.56 and 8.81 dB at 250, 400 and 500 MHz at code 16 and 13.00, 9.95 and 8.24 dB at code 27, still that crossing's best code (passband bench, signoff sim, 2026-12-23; Best code on transistors). At tt the chain gains 12.69 dB for 56.52 mW against 12.17 dB and 55.15 mW, the rejection at code 16 falls from 42.01 to 41.84 dB (notch bench), and at fast_hot the compression reads 0.81 dB against 0.83 dB (blocker bench).
+
 bpf_in and bpf_out
 ------------------
 
@@ -269,7 +328,7 @@ Mismatch of parallel units
 Crossed corners
 ---------------
 
-Each block bench ran once at the six crossings of the specification's ranges (``make crossed``), outside CI, with the extracted bandstop core and the other blocks schematic. The gmbias and bandstop rows are from the run of 2026-12-22 on commit 725c9c9. Its other rows repeat those of the run of 2026-12-20 to the digits shown.
+Each block bench ran once at the six crossings of the specification's ranges (``make crossed``), outside CI, with the extracted bandstop core and the other blocks schematic. The clkbuf rows are from its bench at each crossing (signoff sim of benches/blocks/crossed.toml, 400 MHz, 2026-12-23) with the gb branch of Bandstop gates at slow_hot. The gmbias and bandstop rows are from the run of 2026-12-22 on commit 725c9c9, and the other rows repeat those of the run of 2026-12-20 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -282,19 +341,19 @@ Each block bench ran once at the six crossings of the specification's ranges (``
      - slow_rc_low (ss, 1.8 V, 27 C, RC low)
      - fast_rc_high (ff, 1.8 V, 27 C, RC high)
    * - clkbuf duty error, %
-     - 1.13
-     - 0.52
-     - 0.91
-     - 0.36
-     - 0.72
-     - 0.73
+     - 1.21
+     - 0.58
+     - 0.97
+     - 0.45
+     - 0.80
+     - 0.78
    * - clkbuf ga crossing margin, mV
-     - 134
-     - 125
-     - 87
-     - 43
-     - 94
-     - 119
+     - 158
+     - 158
+     - 108
+     - 78
+     - 122
+     - 142
    * - bpf_in rejection, loss, dB
      - 15.14, 2.38
      - 17.34, 2.49
@@ -331,7 +390,7 @@ Each block bench ran once at the six crossings of the specification's ranges (``
      - 49.5; 16.61, 2.26
      - 32.9; 15.49, 1.62
 
-Four results miss, and each stays open on the pending list with no fix taken. The clkbuf duty error is 1.13 % at slow_hot, outside the 1 % band. bpf_out rejects 14.6 to 15.3 dB at slow_hot, fast_hot_low_supply and slow_rc_low, under the 16 dB of the plan. The gm stage compresses 0.64 dB in its block bench at fast_hot_low_supply, where the inverters have the least headroom. The bandstop loses 3.37 dB at LO + 2 MHz at slow_hot (3.75 dB with R_O of 107 ohm). The notch at code 16 lies at LO + 32.5 to 51.8 MHz over the crossings, and each crossing needs a different code (Best code on transistors).
+Four results miss, and each stays open on the pending list with no fix taken. The clkbuf duty error is 1.21 % at slow_hot, outside the 1 % band (1.13 % before Bandstop gates at slow_hot). bpf_out rejects 14.6 to 15.3 dB at slow_hot, fast_hot_low_supply and slow_rc_low, under the 16 dB of the plan. The gm stage compresses 0.64 dB in its block bench at fast_hot_low_supply, where the inverters have the least headroom. The bandstop loses 3.37 dB at LO + 2 MHz at slow_hot (3.75 dB with R_O of 107 ohm). The notch at code 16 lies at LO + 32.5 to 51.8 MHz over the crossings, and each crossing needs a different code (Best code on transistors).
 
 Benches
 -------

@@ -157,3 +157,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - A 10 ps ceiling with trtol 7: 40 ps with trtol 20 passed R27's test at fast_hot but read 0.355 dB low at tt (design notes, Step control of the chain transients).
      - The step-control table of the design notes (0.7 us notch runs, 2026-12-22) and the two-window check in every run; 10 ps against 2.5 ps at fast_hot: within 0.028 dB of gain and 0.033 dB of rejection at 400 and 500 MHz (notch bench, signoff sim, 2026-12-22).
+   * - R28
+     - Gain at slow_cold and 85 C, 500 MHz: 7.87 dB at code 16, under 8 dB.
+     - medium
+     - Stronger gb drivers: a slow gb rise left the series bandstop open between phases (design notes, Bandstop gates at slow_hot).
+     - Row gain_slow_hot, passband bench.

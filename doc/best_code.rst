@@ -1,9 +1,35 @@
 Best code on transistors
 ========================
 
-Records of ``make best-code``, the stand-in for the tester procedure until the model exists. Every run is on the chain with the extracted bandstop core (the other blocks schematic), 400 MHz LO, the leakage at -3 dBm, no mismatch. Written from the runs' logs; failures are kept. No locked row is met by these records. They predate the plain benches: the store, nice levels and time-outs that they mention are gone, and their chain runs stepped at a 100 ps ceiling, which reads fast_hot under the leakage about half a dB off (design notes, Step control of the chain transients).
+Records of ``make best-code``, the stand-in for the tester procedure until the model exists. Every run is on the chain with the extracted bandstop core (the other blocks schematic), 400 MHz LO, the leakage at -3 dBm, no mismatch. Written from the runs' logs; failures are kept. No locked row is met by these records. Those under R_O of 80 ohm and R_L of 8 kohm predate the plain benches: the store, nice levels and time-outs that they mention are gone, and their chain runs stepped at a 100 ps ceiling, which reads fast_hot under the leakage about half a dB off (design notes, Step control of the chain transients).
 
 Method: the bandstop bench's notch offset at code 16 and at a second code, the code k that puts the notch at LO + 40 MHz (linear between the two), then the chain's notch bench at k - 1, k and k + 1 side by side, moved one code towards the higher rejection where the best is at an edge, and the blocker bench at the best code.
+
+Stronger gb drivers
+-------------------
+
+``make best-code CORNER=slow_cold`` and ``make best-code CORNER=slow_cold TEMP=85`` on the netlist of commit 1913e80 (the gb branch of Bandstop gates at slow_hot, design notes), 2026-12-23, at the 10 ps ceiling of the plain benches. The previous netlist was run again at the two best codes for comparison (notch and blocker benches in scratch copies with the earlier clkbuf, signoff sim, same day).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - rejection by code
+     - best code, codes to either end
+     - compression and peak at X at the best code
+     - previous netlist at that code
+   * - slow_cold, -40 C
+     - 17: 41.44, 18: 41.69, 19: 41.84, 20: 41.85, 21: 41.70 dB
+     - 20; 20 and 11
+     - 0.39 dB, 0.234 V (rejection of the leakage 42.24 dB)
+     - 42.21 dB
+   * - slow_cold, 85 C
+     - 24: 37.06, 25: 37.24, 26: 37.31, 27: 37.34, 28: 37.33 dB
+     - 27; 27 and 4
+     - 0.62 dB, 0.283 V (rejection of the leakage 37.96 dB)
+     - 37.47 dB; 0.68 dB, 0.285 V
+
+The best codes are those of the previous netlist, and the faster gb edges cost 0.36 dB of rejection at slow_cold and 0.13 dB at slow_cold 85 C, which stays under the 38 dB aimed for. The other corners and crossings were not run again on this netlist.
 
 R_O of 80 ohm and R_L of 8 kohm
 -------------------------------

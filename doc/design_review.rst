@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Stronger gb drivers: a slow gb rise left the series bandstop open between phases (design notes, Bandstop gates at slow_hot).
      - Row gain_slow_hot, passband bench.
+   * - R29
+     - The best code moves with temperature (20 at slow_cold, 27 at slow_cold and 85 C), so one code found at 27 C cannot hold the notch over -40 to 85 C.
+     - low
+     - The README sets the code for the die's temperature.
+     - Best code on transistors.

@@ -1,6 +1,6 @@
 # nicnotch
 
-nicnotch is the receive front-end filter of a sub-GHz FDD transceiver on SKY130. It is a differential 4-path bandpass filter placed ahead of the LNA, tuned by an LO from 250 to 500 MHz, with a notch at LO + 40 MHz that holds the transmitter's own leakage down. The notch comes from a series 4-path bandstop whose baseband is shifted by gm-C frequency shifting: cross-coupled gm cells between the I and Q switched nodes move the blocked band from the LO to LO + G/(2 pi C_n). A 5-bit code on pins trims G at production test.
+nicnotch is the receive front-end filter of a sub-GHz FDD transceiver on SKY130. It is a differential 4-path bandpass filter placed ahead of the LNA, tuned by an LO from 250 to 500 MHz, with a notch at LO + 40 MHz that holds the transmitter's own leakage down. The notch comes from a series 4-path bandstop whose baseband is shifted by gm-C frequency shifting: cross-coupled gm cells between the I and Q switched nodes move the blocked band from the LO to LO + G/(2 pi C_n). A 5-bit code on pins trims G at production test. The code that the trim picks moves with temperature (code 20 at slow_cold and 27 at slow_cold and 85 C, Best code on transistors), so a code found at one temperature does not hold the notch within 2 MHz of LO + 40 MHz over -40 to 85 C, and the code on the pins is set for the die's temperature.
 
 ```
              lo0..lo3 ──> clkbuf ──> ga: bpf_in   gb: bandstop   gc: bpf_out
@@ -89,7 +89,7 @@ Every chain bench is a plain ngspice deck in benches/ around benches/drive.spice
 | rfin_p, rfin_n | input | RF input, 100 Ω differential, 0 V DC, no DC current drawn |
 | rfout_p, rfout_n | output | to the LNA, 200 fF per side, 0.45 V DC (vcm) |
 | lo0 to lo3 | input | 25 % phases, lo_k high in the k-th quarter of the LO period, 0 to vdd |
-| trim0 to trim4 | input | static CMOS levels, code = sum of trim_k 2^k |
+| trim0 to trim4 | input | static CMOS levels, code = sum of trim_k 2^k, set for the die's temperature |
 | iref | input | 20 µA into the pin |
 | vdd, vss | supply | 1.7 to 1.9 V, clock buffers included |
 

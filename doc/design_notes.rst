@@ -102,7 +102,7 @@ Bandstop gates at slow_hot
         - 8.24 dB
         - -4.24 dB
 
-   Three changes elsewhere did not serve: the gc branch twice as strong read 7.10 dB, R_L of 16 kohm 7.32 dB, and xa3 at wn 20 um 7.50 dB. The larger xb3 loads x2 and narrows ga, which lifts bpf_in's gain but moves ga's duty error at slow_hot and 400 MHz from 1.13 to 1.21 % (clkbuf bench). A wider xi2 held ga's duty but cut its crossing margin at slow_cold from 64 to 22 mV, and pfets three times the nfets put the gb crossing 50 mV under the switches' threshold at fast_hot. xb3 of 8/20 um and xb4 of 48/120 um keep ga's crossing margin above its old value and gb's at 168 mV or more at the three corners and the six crossings, rise in 76 ps at slow_hot and give 13.72, 10.56 and 8.81 dB at 250, 400 and 500 MHz at code 16 and 13.00, 9.95 and 8.24 dB at code 27, still that crossing's best code (passband bench, signoff sim, 2026-12-23; Best code on transistors). At tt the chain gains 12.69 dB for 56.52 mW against 12.17 dB and 55.15 mW, the rejection at code 16 falls from 42.01 to 41.84 dB (notch bench), and at fast_hot the compression reads 0.81 dB against 0.83 dB (blocker bench).
+   Three changes elsewhere did not serve: the gc branch twice as strong read 7.10 dB, R_L of 16 kohm 7.32 dB, and xa3 at wn 20 um 7.50 dB. The larger xb3 loads x2 and narrows ga, which lifts bpf_in's gain but moves ga's duty error at slow_hot and 400 MHz from 1.13 to 1.21 % (clkbuf bench). A wider xi2 held ga's duty but cut its crossing margin at slow_cold from 64 to 22 mV, and pfets three times the nfets put the gb crossing 50 mV under the switches' threshold at fast_hot. xb3 of 8/20 um and xb4 of 48/120 um keep ga's crossing margin above its old value and gb's at 168 mV or more at the three corners and the six crossings, rise in 76 ps at slow_hot and give 13.72, 10.56 and 8.81 dB at 250, 400 and 500 MHz at code 16 and 13.00, 9.95 and 8.24 dB at code 27, still that crossing's best code (passband bench, signoff sim, 2026-12-23; Best code on transistors). At tt the chain gains 12.69 dB for 56.52 mW against 12.17 dB and 55.15 mW, the rejection at code 16 falls from 42.01 to 41.84 dB (notch bench), and at fast_hot the compression reads 0.81 dB against 0.83 dB (blocker bench). The clean-clone CI run of commit 1913e80 read the same figures at code 16.
 
 bpf_in and bpf_out
 ------------------
@@ -463,6 +463,8 @@ Run table
         - about 10
 
    The chain's runs span about 273 minutes and the drawn core's about 10, against the 274.6 CPU minutes printed, because ten runs shared eight cores for most of the run. The critical path of the wall time: the venv, GDS and extraction took 1.2 minutes, the chain's spec check about 36.6 minutes (2198 s, the last blocker runs starting at 28.4 minutes behind 41 other runs; the slow_cold startup run, 25.1 minutes, started first and did not set it), and the planted fault's passband run 8.4 minutes alone after it. The fault stage is the cheapest place left to save wall time: its one 1.4 us run could be a 0.7 us one without the return-loss tones, which the power row does not need.
+
+   The clean-clone CI run of commit 1913e80 (2026-12-23, 8 cores, empty HOME) took 47.8 minutes of wall time and 287.5 CPU minutes. Its row gain_slow_hot adds three passband runs at slow_cold and 85 C, of 237, 465 and 263 s at 250, 400 and 500 MHz; the chain's spec check took 2345 s and the planted fault 486 s after it.
 
 Step control of the chain transients
    Searched on 0.7 us notch runs (one passband tone and the leakage, code 16, extracted core), read with a 0.3 us Blackman-Harris window over 0.4 to 0.7 us; flatness is the spread of 0.1 us windows from 0.4 us. The runs of 2026-12-22 went through signoff's composed header in plain ngspice, five to eight side by side; their folders were lost with that machine, so the figures are as read then. CPU s is per run.

@@ -18,42 +18,42 @@ Every block is a hand-written SPICE subcircuit of 1.8 V devices, MIM capacitors 
 
 ## Results
 
-Figures of the clean-clone CI run of commit 01120d8 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-22, 45.6 minutes of wall time and 274.6 CPU minutes on 8 cores), unless a row names another run. The chain transients step at most 10 ps with trtol 7 (design notes, Step control of the chain transients). The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
+Figures of the clean-clone CI run of commit 1913e80 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-23, 47.8 minutes of wall time and 287.5 CPU minutes on 8 cores), unless a row names another run. The chain transients step at most 10 ps with trtol 7 (design notes, Step control of the chain transients). The bandstop core in every chain bench is the extracted layout 4; the other blocks are always schematics, and signoff's table calls the chain's figures "on the schematic" for that reason. No model exists yet, so the notch rows that need the trimmed code stay open (signoff/pending), and `make best-code` stands in for the tester procedure.
 
 | figure | specification | result | run, core |
 |---|---|---|---|
-| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.17 dB; 14.31 dB with the schematic core (R_O of 107 ohm and R_L of 4 kohm then) | passband, extracted; passband bench through signoff sim with the schematic core, 2026-12-20 |
-| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 15.25 / 12.17 / 10.38 dB; slow_cold 13.80 / 10.31 / 8.34 dB; fast_hot 14.96 / 12.35 / 10.72 dB | passband, extracted |
-| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 42.01 dB tt, 41.01 dB slow_cold, 39.74 dB fast_hot | notch, extracted |
-| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 41.89 to 42.08 dB | notch, extracted |
-| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.42 dB, 0.28 V tt; 0.41 dB, 0.22 V slow_cold; 0.83 dB, 0.29 V fast_hot | blocker, extracted |
-| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.26 dB tt, 0.59 dB slow_cold, 0.08 dB fast_hot | confirm, extracted |
-| power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 55.15 mW | passband, extracted |
-| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.51 dB tt, 2.12 dB slow_cold, 3.00 dB fast_hot (open) | passband, extracted |
-| start-up settling after a 1 us supply ramp | at most 5 us | 0.87 us tt, 0.87 us slow_cold, 0.65 us fast_hot | startup, extracted |
+| gain at LO + 1 MHz, tt, 400 MHz LO | at least 12 dB | 12.69 dB | passband, extracted |
+| gain at LO + 1 MHz, 250 / 400 / 500 MHz LO | at least 8 dB | tt 15.54 / 12.69 / 11.05 dB; slow_cold 14.28 / 11.16 / 9.48 dB; fast_hot 15.16 / 12.71 / 11.19 dB; slow_cold at 85 C 13.72 / 10.56 / 8.81 dB, and 13.00 / 9.95 / 8.24 dB at code 27, its best code | passband, extracted; at code 27 the passband bench through signoff sim, 2026-12-23 |
+| rejection with the -3 dBm leakage at the untrimmed code 16 | at least 35 dB after trim | 41.84 dB tt, 41.08 dB slow_cold, 39.66 dB fast_hot | notch, extracted |
+| rejection at code 16 over the eight mismatch seeds, tt | at least 35 dB after trim | 41.75 to 41.88 dB | notch, extracted |
+| compression of the LO + 1 MHz tone under the leakage, code 16; peak swing at X with the three passband tones | at most 1 dB after trim (0.7 aimed for) | 0.39 dB, 0.28 V tt; 0.36 dB, 0.22 V slow_cold; 0.81 dB, 0.27 V fast_hot | blocker, extracted |
+| output at LO + 40 MHz at code 16 above the least of codes 15 to 17, leakage alone | at most 0.5 dB after trim | 0.22 dB tt, 0.45 dB slow_cold, 0.08 dB fast_hot | confirm, extracted |
+| power, tt, 400 MHz LO, clock buffers included | at most 60 mW | 56.52 mW | passband, extracted |
+| input return loss, worst of LO - 2, + 1, + 3 MHz (stretch) | at least 10 dB | 2.45 dB tt, 2.02 dB slow_cold, 2.97 dB fast_hot (open) | passband, extracted |
+| start-up settling after a 1 us supply ramp | at most 5 us | 0.86 us tt, 0.87 us slow_cold, 0.65 us fast_hot | startup, extracted |
 | worst phase margin, gm stage loops (each gate, and both in differential mode) and four CMFB loops | at least 45 deg | 64.0 deg tt, 80.3 deg slow_cold, 57.8 deg fast_hot; gm stage differential 87.1 / 80.3 / 90.6 deg | stability, extracted |
 | CMFB low-frequency loop gain | | 26.7 dB tt, 28.4 dB slow_cold, 25.0 dB fast_hot | stability, extracted |
-| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 2.2e-9 tt, 5.4e-8 slow_cold, 2.4e-7 fast_hot | stability, extracted |
+| ring-down 1 us after a burst at LO + 40 MHz | at most 0.5 | 3.1e-7 tt, 4.9e-8 slow_cold, 7.2e-9 fast_hot | stability, extracted |
 | notch depth of the bandstop with its load, code 16 | at least 14.5 dB (signoff/bandstop.toml) | 16.15 dB tt, 15.92 dB slow_cold, 15.66 dB fast_hot; the planted layout fault 14.02 to 14.38 dB | bandstop, extracted (signoff/bandstop.toml) |
 | notch position and loss at LO + 2 MHz, code 16 | LO + 40 MHz at the trimmed code | LO + 40.31 MHz and 1.78 dB tt, 37.75 MHz and 2.19 dB slow_cold, 43.64 MHz and 1.81 dB fast_hot | bandstop, extracted (signoff/bandstop.toml) |
 | switched-node common mode against vsw, worst of codes 0, 16, 31 | within 15 mV | 3.99 mV tt, 10.00 mV slow_cold, 1.95 mV fast_hot | bandstop, extracted (signoff/bandstop.toml) |
 | noise figure at LO + 1 MHz, estimate (stretch) | at most 8 dB | 3.02 dB tt, 3.34 dB slow_cold, 2.90 dB fast_hot | noise, gm stage with stand-ins of the other sections |
 
-Against the clean-clone CI run of commit 725c9c9 (a 100 ps ceiling with trtol 7, and 1 us windows), these figures moved by more than the window checks' tolerances (0.05 dB, 0.3 dB for a rejection, 0.02 dB for confirm's loss): the fast_hot figures under the leakage, which now read converged (rejection 39.41 to 39.74 dB, compression 0.74 to 0.83 dB); the passband gain at fast_hot (+0.32, +0.30 and +0.44 dB at 250, 400 and 500 MHz) and at slow_cold and 400 MHz (-0.13 dB); confirm's loss at tt (0.22 to 0.26 dB); and the ring-down, 0.057 to 2.4e-7 at fast_hot. Those of the earlier run were not rerun at 10 ps on that commit, so the step change and the window change are not parted there; the design notes (Step ceiling of the chain transients) record ceilings above 20 ps reading the gain low. The planted supply fault raises the power to 66.97 mW and fails its row.
+The gain at slow_cold and 85 C is the gain row at the crossing of slow transistors, 1.7 V and the passives high with the hot end of the temperature range, and signoff/nicnotch.toml holds it there. The bandstop bench drives its switch gates from 40 ps sources, so its loss does not include the clock buffers' edges. The planted supply fault raises the power to 68.34 mW and fails its row.
 
 Node-to-node budget at 400 MHz LO with the leakage at -3 dBm (notch bench, tt, code 16, extracted core, the same CI run; the sections' gains at LO + 1 MHz and their rejection of LO + 40 MHz, from one run that reads the pins, X, Y and the output):
 
 | section | gain at LO + 1 MHz | rejection at LO + 40 MHz |
 |---|---|---|
-| source to pins (match and bpf_in) | -0.81 dB | 17.9 dB |
-| gm_stage, pins to X | 17.03 dB | -4.1 dB |
-| bandstop with coupling and R_L, X to Y | -3.02 dB | 16.9 dB |
-| R_O and bpf_out, Y to output | -1.45 dB | 11.3 dB |
-| chain | 11.75 dB (under the leakage) | 42.0 dB |
+| source to pins (match and bpf_in) | -0.77 dB | 17.9 dB |
+| gm_stage, pins to X | 16.52 dB | -4.4 dB |
+| bandstop with coupling and R_L, X to Y | -2.12 dB | 16.7 dB |
+| R_O and bpf_out, Y to output | -1.33 dB | 11.6 dB |
+| chain | 12.30 dB (under the leakage) | 41.8 dB |
 
-Best code on the transistors (`make best-code` on commit 725c9c9 at the earlier 100 ps ceiling, extracted core of layout 4, 2026-12-22; Best code on transistors, in doc/): with the -3 dBm leakage the chain's best code is 17 at tt (41.99 dB, 0.49 dB of compression), 20 at slow_cold (42.15 dB, 0.47 dB), 16 at fast_hot (39.41 dB, 0.74 dB), 27 at slow_cold 85 C (37.48 dB, under the 38 dB aimed for; 0.72 dB; 4 codes from the end) and 9 at fast_hot -40 C (46.82 dB). At the crossings slow_hot reads 37.48 dB at code 27, also under 38 dB, and the other five 38.26 to 46.82 dB. A window and some blocker runs were not finished; the record lists them. Over the eight seeds at tt and code 16 the passband tone compresses 0.450 to 0.464 dB (blocker bench, make blocker-seeds on commit 725c9c9 at the 100 ps ceiling).
+Best code on the transistors (`make best-code`, extracted core of layout 4; Best code on transistors, in doc/): with the -3 dBm leakage the chain's best code is 20 at slow_cold (41.85 dB, 0.39 dB of compression) and 27 at slow_cold 85 C (37.34 dB, under the 38 dB aimed for; 0.62 dB; 4 codes from the end), on commit 1913e80 (2026-12-23). The other corners were not run again after the gb drivers were resized. On commit 725c9c9 at the earlier 100 ps ceiling (2026-12-22) the best code was 17 at tt (41.99 dB, 0.49 dB), 16 at fast_hot (39.41 dB, 0.74 dB) and 9 at fast_hot -40 C (46.82 dB), and the crossings other than slow_hot, which is slow_cold at 85 C, read 38.26 to 46.82 dB; a window and some blocker runs were not finished, and the record lists them. Over the eight seeds at tt and code 16 the passband tone compressed 0.450 to 0.464 dB there (blocker bench, make blocker-seeds on commit 725c9c9 at the 100 ps ceiling).
 
-The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 01120d8); 1683 x 140 um.
+The drawn core (layout 4): signoff/bandstop.toml gives zero DRC errors, an LVS match and SIGNOFF PASS (clean-clone CI run of commit 1913e80); 1683 x 140 um.
 
 
 ## Running

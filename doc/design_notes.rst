@@ -46,7 +46,7 @@ ga branch for the 340 um switches
    Scaling only the last two stages of the ga branch loaded the shared input pair and slowed ga to 55/76 ps, and the duty error reached 1.0 to 1.1 % at 500 MHz. The input pair was scaled by 1.5 as well, which raises the lo pin load from about 10 to 15 fF and keeps gb and gc within 0.05 % of their previous duty (clkbuf bench, three corners).
 
 Bandstop gates at slow_hot
-   The chain gave 7.87 dB at LO + 1 MHz at slow transistors, 1.7 V and 85 C (slow_cold at 85 C) with a 500 MHz LO, and 7.31 dB at code 27, that crossing's best code then, under the specification's 8 dB (passband bench, extracted core, signoff sim on commit 9f30d53). A scratch copy of the passband deck that also reads X, X' and Y put 5.79 dB of loss from X' to Y at code 16 against 3.43 dB at tt, and the gb gates rose in 156 ps (10 to 90 %) against 76 ps on ga. The bandstop is a series section, so between two gb phases no path from X' to Y conducts, and a slow rise on a switch with its source at vsw leaves each path open for part of its quarter period. The bandstop block bench drives its gates from 40 ps sources and did not show it.
+   The chain gave 7.87 dB at LO + 1 MHz at slow transistors, 1.7 V and 85 C (slow_cold at 85 C) with a 500 MHz LO, and 7.31 dB at code 27, that crossing's best code then, under the specification's 8 dB (passband bench, extracted core, signoff sim on commit 9f30d53). A scratch copy of the passband deck that also reads X, X' and Y put 5.79 dB of loss from X' to Y at code 16 against 3.43 dB at tt (500 MHz, extracted core, signoff sim, 2026-12-23), and at code 27 the gb gates rose in 156 ps (10 to 90 %) against 76 ps on ga (the same deck's gate waveforms). The bandstop is a series section, so between two gb phases no path from X' to Y conducts, and a slow rise on a switch with its source at vsw leaves each path open for part of its quarter period. The bandstop block bench drives its gates from 40 ps sources and did not show it.
 
    The gb branch was resized in scratch copies (budget deck at slow_hot, 500 MHz, code 27, extracted core, signoff sim, 2026-12-23; sizes in um, nfet and pfet).
 
@@ -102,7 +102,7 @@ Bandstop gates at slow_hot
         - 8.24 dB
         - -4.24 dB
 
-   Three changes elsewhere fell short on their own: the gc branch twice as strong read 7.10 dB, R_L of 16 kohm 7.32 dB, and xa3 at wn 20 um 7.50 dB. The larger xb3 loads x2 and narrows ga, which lifts bpf_in's gain but moves ga's duty error at slow_hot and 400 MHz from 1.13 to 1.21 % (clkbuf bench). A wider xi2 held ga's duty but cut its crossing margin at slow_cold from 64 to 22 mV, and pfets three times the nfets put the gb crossing 50 mV under the switches' threshold at fast_hot. xb3 of 8/20 um and xb4 of 48/120 um keep ga's crossing margin above its old value and gb's at 168 mV or more at the three corners and the six crossings, rise in 76 ps at slow_hot and give 13.72, 10.56 and 8.81 dB at 250, 400 and 500 MHz at code 16 and 13.00, 9.95 and 8.24 dB at code 27, still that crossing's best code (passband bench, signoff sim, 2026-12-23; Best code on transistors). At tt the chain gains 12.69 dB for 56.52 mW against 12.17 dB and 55.15 mW, the rejection at code 16 falls from 42.01 to 41.84 dB (notch bench), and at fast_hot the compression reads 0.81 dB against 0.83 dB (blocker bench). The clean-clone CI run of commit 1913e80 read the same figures at code 16.
+   Three changes elsewhere fell short on their own: the gc branch twice as strong read 7.10 dB, R_L of 16 kohm 7.32 dB, and xa3 at wn 20 um 7.50 dB. The larger xb3 loads x2 and narrows ga, which lifts bpf_in's gain but moves ga's duty error at slow_hot and 400 MHz from 1.13 to 1.21 % (clkbuf bench, signoff sim, 2026-12-23, as for the margins below). A wider xi2 held ga's duty but cut its crossing margin at slow_cold from 64 to 22 mV, and pfets three times the nfets put the gb crossing 50 mV under the switches' threshold at fast_hot. xb3 of 8/20 um and xb4 of 48/120 um keep ga's crossing margin above its old value and gb's at 168 mV or more at the three corners and the six crossings, rise in 76 ps at slow_hot and give 13.72, 10.56 and 8.81 dB at 250, 400 and 500 MHz at code 16 and 13.00, 9.95 and 8.24 dB at code 27, still that crossing's best code (passband bench, signoff sim, 2026-12-23; Best code on transistors). At tt the chain gains 12.69 dB for 56.52 mW against 12.17 dB and 55.15 mW, the rejection at code 16 falls from 42.01 to 41.84 dB (notch bench), and at fast_hot the compression reads 0.81 dB against 0.83 dB (blocker bench). The clean-clone CI run of commit 1913e80 read the same figures at code 16.
 
 bpf_in and bpf_out
 ------------------
